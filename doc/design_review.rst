@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit was designed, and a second
+reading added two cases (S1 and S2). Every case below was worked with numbers
+against the plan. The last column names the row or run that covers it, and says
+where that row is not built yet. Rows not built stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Zeros at the 23 kHz resonance and a fast integrator leave about 30 degrees
+       at 5 mA in DCM, and more gain moves the CCM crossover to about 200 kHz.
+       The coil's resistance splits the resonance into real poles near 7 and 70 kHz.
+     - breaks loop_phase_margin or loop_crossover
+     - Zeros on either side of 23 kHz near the real poles, CCM crossover 60 to
+       70 kHz at tt, from the loop calculation in the design notes.
+     - Loop calculation (design notes). Model rows loop_phase_margin and
+       loop_crossover, not built yet.
+   * - R2
+     - A 5 to 50 mA step from DCM needs vc to rise 0.2 to 0.29 V while the
+       delivered current goes as the square of the duty. The averaged equations
+       give 45 to 58 mV with a linear network.
+     - breaks load_step_undershoot
+     - uv_comp lifts vc with a bounded current through Riso while FB is 15 to
+       20 mV below VREF.
+     - load_step at both clocks and every corner.
+   * - R3
+     - A width-ratio offset in strong inversion scales with overdrive, and the
+       trip leaves 1.24 to 1.28 V at the corners.
+     - breaks ov_trip_corners
+     - Pair deep in weak inversion, offset n·kT/q·ln(k) centred at 57 mV at 27 C.
+     - ov_trip_corners at every corner, ov_trip with 30 mismatch samples.
+   * - R4
+     - A soft-start current from the beta multiplier spreads as 1/(µR²): 135 us
+       at slow_cold and 34 us at fast_hot.
+     - likely breaks startup_settle
+     - Soft-start charged by VREF/R through a follower, so only R·C spreads it.
+     - startup_settle and startup_peak at every corner.
+   * - R5
+     - A model linearised at either load misses the transistor load step by 30
+       to 50%.
+     - likely breaks model_agreement
+     - Load step from the large-signal averaged equations in time.
+     - model_agreement, not built yet.
+   * - R6
+     - A late or returning clock meets an amplifier wound up to its top, and a
+       slow VIN ramp with EN high lets the output follow VIN before the
+       amplifier works. Both put 1.3 to 1.4 V on the core.
+     - overvoltage on the core at power-up
+     - UVLO near 2.7 V with hysteresis, SS clamped to FB + 0.15 V, amplifier
+       output clamped above the ramp peak, Riso of 100 kohm or more.
+     - vin_ramp_peak and clock_late_peak, own rows under 1.30 V at every corner.
+   * - R7
+     - The off switch sees VIN plus the diode drop, up to about 4.0 V at
+       fast_hot, above the 3.3 V stated for sg13_hv devices.
+     - reliability exposure, no row
+     - Largest VDS and VGD of the switch printed by the converter benches and
+       stated in the datasheet. No cascode in this step.
+     - switch_vds_max_v and switch_vgd_max_v printed by every converter bench.
+   * - R8
+     - 67 converter transients at 4 CPU minutes each miss the 30 minute aim.
+     - misses the CI time aim
+     - Preset settled states, one switch instance with fingers, saved nodes only,
+       a run table.
+     - CI wall time and per-bench CPU time in the README.
+   * - R9
+     - Equal FSEL branches and a one-shot timed by bias current give a Vp ratio
+       of 0.95 at slow_cold.
+     - breaks ramp_fsel
+     - One-shot timed by rppd and cap_cmim, FSEL branch 2.05 times the first.
+     - ramp_fsel at every corner, and the fault fsel_disconnected.
+   * - R10
+     - A 5 MHz amplifier cannot realise the network's poles, so the CCM
+       crossover moves to 150 to 189 kHz with 20 degrees of margin.
+     - breaks loop_crossover
+     - Amplifier GBW of 10 MHz or more, checked against the network's noise gain.
+     - ea_loop prints the GBW. Model rows, not built yet.
+   * - S1
+     - No load, output at 1.2 V, EN toggled. The gate is released before the
+       beta multiplier, amplifier and comparators have bias, so pwm_comp can hold
+       the switch on for microseconds and push the output to about 1.37 V. The
+       benches that start from an empty capacitor cannot show it.
+     - overvoltage on the core after a re-enable
+     - The bias block's enable rises only after its current is established and
+       a further RC delay has passed. Until then the driver holds the gate at
+       PVIN and the soft-start input holds the amplifier's output low.
+     - reenable_peak, own row under 1.30 V at every corner.
+   * - S2
+     - A UV trip that mirrors ov_comp drifts PTAT by 1.71 times over
+       temperature. With the amplifier and comparator offsets, a trip set at
+       20 mV loses the step budget at 125 C, and one set at 15 mV fires in
+       steady state at -40 C.
+     - breaks load_step_undershoot, or makes uv_comp fire in regulation
+     - UV offset set by the temperature-flat VREF/R current through a resistor
+       matched to the reference resistor.
+     - uv_trip_offset, own row at every corner. Load steps at both temperature
+       extremes with the two offsets opposed are not built yet.

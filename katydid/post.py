@@ -1,0 +1,128 @@
+"""Figures of the converter benches, read from the waveforms that each deck writes.
+
+Run from the project's root as a bench's post script, e.g.
+python3 -m katydid.post load_step --t-end 180u --step 100u
+It reads BENCH.dat in $SIGNOFF_DIR and prints "name = value unit" lines.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from katydid import waveform
+from katydid.waveform import MeasurementError
+
+VOUT = 1.2
+BAND = 0.03 * VOUT
+OUT = "v(fb)"
+SWITCH = ["v(pvin)", "v(lx)", "v(xdut.gp)"]
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def seconds(text):
+    """Parse a SPICE-style time such as 120u or 1.5m."""
+    text = text.strip().lower()
+    scale = SUFFIX.get(text[-1:], None)
+    try:
+        return float(text[:-1]) * scale if scale else float(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"not a time: {text}") from error
+
+
+def switch_stress(data):
+    """Largest drain-source and gate-drain voltage across the PMOS switch."""
+    source, drain, gate = (data[name] for name in SWITCH)
+    return {
+        "switch_vds_max_v": (float(np.max(np.abs(source - drain))), "V"),
+        "switch_vgd_max_v": (float(np.max(np.abs(gate - drain))), "V"),
+    }
+
+
+# BENCHES
+
+def regulation(data, args):
+    time, vout = waveform.window(data["time"], data[OUT], args.t_end - args.window, args.t_end)
+    error = waveform.worst_deviation([vout.min(), vout.max()], VOUT)
+    return {
+        "error_pct": (100 * abs(error) / VOUT, "%"),
+        "vout_mean_v": (waveform.mean(time, vout), "V"),
+        "ripple_mv": (1e3 * (vout.max() - vout.min()), "mV"),
+    }
+
+
+def load_step(data, args):
+    undershoot, recovery = waveform.step_response(
+        data["time"], data[OUT], args.step, -1, args.window)
+    return {
+        "undershoot_mv": (1e3 * undershoot, "mV"),
+        "recovery_mv": (1e3 * recovery, "mV"),
+        "recovery_ratio": (recovery / undershoot, ""),
+    }
+
+
+def line_step(data, args):
+    time, vout = data["time"], data[OUT]
+    t_before, v_before = waveform.window(time, vout, args.step - args.window, args.step)
+    level = waveform.mean(t_before, v_before)
+    _, v_after = waveform.window(time, vout, args.step, args.t_end)
+    deviation = waveform.worst_deviation(v_after, level)
+    return {
+        "deviation_mv": (1e3 * abs(deviation), "mV"),
+        "deviation_signed_mv": (1e3 * deviation, "mV"),
+    }
+
+
+def peak(data, args):
+    return {"vout_peak_v": (float(np.max(data[OUT])), "V")}
+
+
+def startup(data, args):
+    settle = waveform.settle_time(data["time"], data[OUT], VOUT, BAND, args.step)
+    return {"settle_us": (1e6 * settle, "us"), **peak(data, args)}
+
+
+BENCHES = {
+    "regulation": regulation,
+    "load_step": load_step,
+    "line_step": line_step,
+    "no_load": peak,
+    "vin_ramp": peak,
+    "clock_late": peak,
+    "reenable": peak,
+    "startup": startup,
+}
+
+
+def measure(bench, path, args):
+    data = waveform.load(path, [OUT] + SWITCH, args.t_end)
+    figures = BENCHES[bench](data, args)
+    figures.update(switch_stress(data))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--t-end", type=seconds, required=True, help="simulated stop time")
+    parser.add_argument("--step", type=seconds, default=0.0, help="time of the disturbance")
+    parser.add_argument("--window", type=seconds, default=10e-6, help="averaging window")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: set SIGNOFF_DIR or give --dir")
+
+    try:
+        figures = measure(args.bench, os.path.join(args.dir, f"{args.bench}.dat"), args)
+    except MeasurementError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, (value, unit) in figures.items():
+        print(f"{name} = {value:.6g} {unit}".rstrip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

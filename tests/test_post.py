@@ -1,0 +1,49 @@
+import numpy as np
+import pytest
+
+from katydid import post
+from tests.test_waveform import NAMES, dip, write
+
+
+def run(capsys, argv):
+    code = post.main(argv)
+    lines = capsys.readouterr().out.splitlines()
+    return code, dict((line.split(" = ")[0], float(line.split(" = ")[1].split()[0])) for line in lines)
+
+
+def converter_run(tmp_path, bench, vout, time):
+    lx = np.where(np.sin(2 * np.pi * 1e6 * time) > 0, 3.25, -0.45)
+    columns = {"v(fb)": vout, "v(pvin)": np.full_like(time, 3.3), "v(lx)": lx,
+               "v(xdut.gp)": np.where(lx > 0, 0.0, 3.3)}
+    write(tmp_path / f"{bench}.dat", time, columns)
+
+
+def test_load_step_figures(tmp_path, capsys):
+    time = np.linspace(0, 200e-6, 40001)
+    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time)
+    code, figures = run(capsys, ["load_step", "--dir", str(tmp_path), "--t-end", "200u", "--step", "100u"])
+    assert code == 0
+    assert figures["undershoot_mv"] == pytest.approx(30, rel=0.01)
+    assert figures["recovery_ratio"] == pytest.approx(0.2, rel=0.01)
+    assert figures["switch_vds_max_v"] == pytest.approx(3.75, rel=0.01)
+    assert figures["switch_vgd_max_v"] == pytest.approx(3.75, rel=0.01)
+
+
+def test_regulation_error_includes_ripple(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 20001)
+    vout = 1.21 + 0.004 * np.sin(2 * np.pi * 1e6 * time)
+    converter_run(tmp_path, "regulation", vout, time)
+    code, figures = run(capsys, ["regulation", "--dir", str(tmp_path), "--t-end", "100u"])
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(100 * 0.014 / 1.2, rel=0.01)
+    assert figures["ripple_mv"] == pytest.approx(8, rel=0.01)
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert post.main(["no_load", "--dir", str(tmp_path), "--t-end", "100u"]) == 1
+
+
+def test_truncated_run_fails(tmp_path, capsys):
+    time = np.linspace(0, 50e-6, 1001)
+    converter_run(tmp_path, "no_load", 1.2 + 0 * time, time)
+    assert post.main(["no_load", "--dir", str(tmp_path), "--t-end", "100u"]) == 1

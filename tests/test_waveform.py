@@ -1,0 +1,130 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from katydid import waveform
+from katydid.waveform import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+NAMES = ["v(fb)", "v(pvin)", "v(lx)", "v(xdut.gp)"]
+
+
+def write(path, time, columns):
+    names = " ".join(columns)
+    rows = np.column_stack([time] + list(columns.values()))
+    np.savetxt(path, rows, header=f"time {names}", comments=" ")
+    return path
+
+
+def dip(time, t_step, depth, tau, overshoot):
+    """Regulated output: a triangular dip of depth peaking tau after t_step, then a
+    half-sine overshoot of the given height."""
+    after = time - t_step
+    down = np.interp(after, [0, tau, 3 * tau], [0, -depth, 0])
+    up = overshoot * np.sin(math.pi * np.clip((after - 3 * tau) / (4 * tau), 0, 1))
+    return 1.2 + np.where(after < 0, 0.0, down + up)
+
+
+# READING
+
+def test_reads_named_columns(tmp_path):
+    time = np.linspace(0, 10e-6, 11)
+    path = write(tmp_path / "a.dat", time, {name: np.full(11, 1.0) for name in NAMES})
+    data = waveform.load(path, NAMES, 10e-6)
+    assert data["v(fb)"].shape == (11,)
+
+
+def test_truncated_run_fails(tmp_path):
+    time = np.linspace(0, 6e-6, 7)
+    path = write(tmp_path / "a.dat", time, {name: np.full(7, 1.0) for name in NAMES})
+    with pytest.raises(MeasurementError, match="ends at"):
+        waveform.load(path, NAMES, 10e-6)
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "short_row.dat", "no_fb.dat", "absent.dat"])
+def test_bad_input_fails(case):
+    with pytest.raises(MeasurementError):
+        waveform.load(CASES / case, NAMES, 2e-6)
+
+
+def test_nan_fails(tmp_path):
+    time = np.linspace(0, 10e-6, 11)
+    columns = {name: np.full(11, 1.0) for name in NAMES}
+    columns["v(fb)"][4] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        waveform.load(write(tmp_path / "a.dat", time, columns), NAMES, 10e-6)
+
+
+# WORST CASES
+
+@pytest.mark.parametrize("values", [[1.19, 1.23], [1.23, 1.19]])
+def test_worst_deviation_either_order(values):
+    assert waveform.worst_deviation(values, 1.2) == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("values", [[1.18, 1.21], [1.21, 1.18]])
+def test_worst_deviation_keeps_sign(values):
+    assert waveform.worst_deviation(values, 1.2) == pytest.approx(-0.02)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        waveform.worst_deviation([], 1.2)
+
+
+# STEP RESPONSE
+
+def test_load_step_undershoot_and_recovery():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = dip(time, 100e-6, 0.030, 5e-6, 0.006)
+    undershoot, recovery = waveform.step_response(time, vout, 100e-6, -1, 10e-6)
+    assert undershoot == pytest.approx(0.030, rel=0.01)
+    assert recovery == pytest.approx(0.006, rel=0.01)
+
+
+def test_swapped_step_is_caught():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = 2.4 - dip(time, 100e-6, 0.030, 5e-6, 0.006)
+    with pytest.raises(MeasurementError, match="wrong way"):
+        waveform.step_response(time, vout, 100e-6, -1, 10e-6)
+
+
+def test_upward_step_measured_with_its_direction():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = 2.4 - dip(time, 100e-6, 0.030, 5e-6, 0.006)
+    rise, recovery = waveform.step_response(time, vout, 100e-6, 1, 10e-6)
+    assert rise == pytest.approx(0.030, rel=0.01)
+    assert recovery == pytest.approx(0.006, rel=0.01)
+
+
+# SETTLING
+
+def test_settle_is_last_exit_from_band():
+    time = np.linspace(0, 100e-6, 10001)
+    vout = 1.2 * (1 - np.exp(-time / 10e-6)) + 0.05 * np.exp(-((time - 60e-6) / 2e-6) ** 2)
+    # the bump at 60 us leaves the 36 mV band again, so the last exit lies after it
+    settle = waveform.settle_time(time, vout, 1.2, 0.036, 0.0)
+    assert 60e-6 < settle < 66e-6
+
+
+def test_settle_undecided_fails():
+    time = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasurementError, match="outside"):
+        waveform.settle_time(time, 1.0 + 0 * time, 1.2, 0.036, 0.0)
+
+
+# SINE
+
+@pytest.mark.parametrize("amplitude", [1e-3, 0.1])
+def test_sine_amplitude(amplitude):
+    time = np.sort(np.random.default_rng(7).uniform(0, 1e-3, 4000))
+    value = 1.2 + amplitude * np.sin(2 * math.pi * 5e3 * time + 0.3) + 0.01 * time / 1e-3
+    assert waveform.sine_amplitude(time, value, 5e3) == pytest.approx(amplitude, rel=0.01)
+
+
+def test_sine_needs_two_periods():
+    time = np.linspace(0, 300e-6, 301)
+    with pytest.raises(MeasurementError, match="periods"):
+        waveform.sine_amplitude(time, np.sin(2 * math.pi * 5e3 * time), 5e3)
