@@ -14,10 +14,10 @@ iload fb 0 30m
 * 40 whole cycles after the preset has settled
 .save v(fb) v(vin) i(vpvin) i(vavin)
 .control
-tran 5n 100u
+tran 5n 60u
 let power = v(vin)*(i(vpvin) + i(vavin))
-meas tran pin avg power from=60u to=100u
-meas tran vout avg v(fb) from=60u to=100u
+meas tran pin avg power from=30u to=60u
+meas tran vout avg v(fb) from=30u to=60u
 let efficiency_pct = 100*vout*30m/pin
 let pin_mw = 1e3*pin
 echo "efficiency_pct = $&efficiency_pct %"

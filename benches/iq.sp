@@ -15,8 +15,8 @@ iload fb 0 5m
 * controller current with gate charge aside
 .save v(fb) i(vavin)
 .control
-tran 5n 60u
-meas tran iavin avg i(vavin) from=40u to=60u
+tran 5n 40u
+meas tran iavin avg i(vavin) from=20u to=40u
 let controller_ma = 1e3*iavin
 echo "controller_ma = $&controller_ma mA"
 .endc

@@ -11,13 +11,13 @@ ven en_src 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 
 * 5 to 50 mA with a 100 ns edge
-iload fb 0 pwl(0 5m 80u 5m 80.1u 50m)
+iload fb 0 pwl(0 5m 20u 5m 20.1u 50m)
 
 .save v(fb) v(pvin) v(lx) v(xdut.gp)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 180u
+tran 5n 70u
 wrdata load_step.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

@@ -63,12 +63,17 @@ else
   echo "avin_ua = $&avin_ua uA"
 end
 
-* CLAMP WITH FB AT 0 V
+* CLAMP WITH FB AT 0 V AND AT 1.2 V
 alter @efollow[gain] = 0
 alter voffset dc = 0
 tran 50n 40u
 meas tran clamp_ss find v(ss) at=39u
 let clamp_mv = clamp_ss*1000
 echo "clamp_mv = $&clamp_mv mV"
+alter voffset dc = -1.2
+tran 50n 160u
+meas tran clamp_high find v(ss) at=159u
+let clamp_offset_mv = (clamp_high - 1.2)*1000
+echo "clamp_offset_mv = $&clamp_offset_mv mV"
 .endc
 .end

@@ -16,11 +16,12 @@ xc2 ss vss cap_cmim w=101u l=101u
 xrst ss enb vss vss sg13_hv_nmos w=2u l=0.5u $ discharges ss while en is low
 
 * CLAMP LEVEL SHIFT
-* fb only sees a pmos gate. Its follower carries 0.5 uA through 150 kohm, which
-* places the clamp near fb + 0.15 V.
-xpf1 shift_fb iref avin avin sg13_hv_pmos w=2u l=10u $ 0.5 uA
+* fb only sees a pmos gate. Its follower carries 1.5 uA through 150 kohm, which
+* places the clamp near fb + 0.35 V. A lower clamp leaves the amplifier's soft-start
+* device conducting in steady state and pulls the output low.
+xpf1 shift_fb iref avin avin sg13_hv_pmos w=6u l=10u $ 1.5 uA
 xpf2 shift_ss iref avin avin sg13_hv_pmos w=2u l=10u $ 0.5 uA
-xrf shift_fb offset vss rppd w=0.5u l=290u b=0 $ 75 mV at 0.5 uA
+xrf shift_fb offset vss rppd w=0.5u l=290u b=0 $ 225 mV at 1.5 uA
 xff vss fb offset offset sg13_hv_pmos w=10u l=2u $ follower
 xfs vss ss shift_ss shift_ss sg13_hv_pmos w=10u l=2u $ follower
 

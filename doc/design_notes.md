@@ -1,0 +1,129 @@
+# Design notes
+
+## Loop calculation
+
+We sized the Type III network from the averaged small-signal plant before any
+transistor was drawn. The numbers below are a hand calculation of the equations
+in this section, evaluated at tt (VIN 3.3 V, Vp 1.05 V, switch 0.47 ohm, diode
+0.35 V). They are not a simulation, and the loop model that will judge the rows
+loop_crossover and loop_phase_margin is not built yet.
+
+### Plant
+
+The continuous-conduction boundary lies at
+
+    I_b = (VIN - VOUT)·D / (2·L·fs)
+
+which is 81 mA at 1 MHz and 41 mA at 2 MHz. So the converter only reaches
+continuous conduction at 2 MHz and 50 mA.
+
+In continuous conduction the duty-to-output transfer is
+
+    G_vd(s) = (VIN + V_D) · Z_L / (Z_L + R_s + s·L)
+
+with Z_L the load in parallel with C and its ESR, and R_s the coil's 1.48 ohm
+plus the switch's share. The 2 ohm of series loss against sqrt(L/C) = 0.69 ohm
+splits the 23 kHz resonance into two real poles.
+
+In discontinuous conduction, with M = VOUT/VIN, K = 2·L·fs/R and
+D = M·sqrt(K/(1 - M)), the plant is a single low pole:
+
+    G_vd(s) = G_d0 / (1 + s/ω_p),  G_d0 = 2·VOUT/D · (1 - M)/(2 - M),
+    ω_p = (2 - M) / ((1 - M)·R·C)
+
+| case | D | plant | plant poles |
+|---|---|---|---|
+| CCM, 2 MHz, 50 mA | 0.40 | 3.41 V/V (modulator 3.2/V) | 13 and 44 kHz |
+| DCM, 1 MHz, 5 mA | 0.090 | 8.9 V/V | 0.17 kHz |
+| DCM, 1 MHz, 50 mA | 0.285 | 3.3 V/V | 1.7 kHz |
+| DCM, 2 MHz, 5 mA | 0.128 | 6.3 V/V | 0.17 kHz |
+| DCM, 2 MHz, 50 mA (just below the boundary) | 0.40 | 2.3 V/V | 1.7 kHz |
+
+The plant at 5 mA is about 20 times weaker than the continuous plant near the
+crossover, so a linear network that crosses at 60 to 70 kHz in CCM crosses near
+6 kHz at 5 mA. That is why uv_comp carries the load step.
+
+### Network
+
+| part | value | sets |
+|---|---|---|
+| R1 | 220 kohm | input, with R2 the mid-band gain of 3 |
+| R2, C1 | 660 kohm, 30 pF | first zero 8.0 kHz |
+| R1 + R3, C3 | 288 kohm, 7.8 pF | second zero 71 kHz |
+| R3, C3 | 68 kohm, 7.8 pF | first pole 300 kHz |
+| R2, C2 | 660 kohm, 0.49 pF | second pole 500 kHz |
+| Riso | 100 kohm | isolates comp from the ov_comp and uv_comp currents |
+
+The zeros sit on either side of the 23 kHz resonance, near the two real CCM
+poles. The integrator (R1 with C1 + C2) is 24 kHz. Riso is 100 kohm, so the
+30 uA pull-down of ov_comp moves vc by 3 V and wins against any amplifier
+output, while uv_comp's 2.5 uA lifts vc by about 0.25 V.
+
+### Loop
+
+| case | crossover | phase margin |
+|---|---|---|
+| CCM, 2 MHz, 50 mA | 85 kHz | 59 degrees |
+| DCM, 1 MHz, 5 mA | 7.4 kHz | 48 degrees |
+| DCM, 1 MHz, 50 mA | 18 kHz | 80 degrees |
+| DCM, 2 MHz, 5 mA | 5.9 kHz | 41 degrees |
+| DCM, 2 MHz, 50 mA | 13 kHz | 73 degrees |
+
+The amplifier must not add phase lag at the network's poles. Its noise gain there
+is 1 + Z_f/Z_i, about 13, so a GBW of 10 MHz keeps its own pole above 700 kHz.
+The amplifier reached 15 MHz at tt and 11 MHz at fast_hot (ea_loop).
+
+Two results miss the loop budget. The CCM crossover of 85 kHz is above the 60 to
+70 kHz target, because the continuous plant with the diode drop (VIN + V_D) is
+stronger than the plan assumed, and the R·C spread of up to 1.46 times would
+put slow_cold near 124 kHz, over the 100 kHz of loop_crossover. The phase margin
+at 2 MHz and 5 mA is 41 degrees, under the 45 of loop_phase_margin. Both stay
+open for the loop model, which will confirm or refute them before the network is
+changed.
+
+## Design failures
+
+### Error amplifier
+
+- **Soft-start input left on in steady state.** The clamp holds ss near
+  fb + 0.15 V. The two non-inverting devices share the tail, and at 13 uA a device
+  the wide pair runs in weak inversion, so the ss device still carries a few
+  percent of the current 150 mV above inp. The output regulated 8 mV low (0.66%)
+  at tt, while ea_offset alone gave 0.014%. The fix is in the soft-start section.
+
+### Overvoltage comparator
+
+- **Width ratio.** The plan's ratio of 5.4 assumed a slope factor near 1.3. The
+  sg13_hv pair in weak inversion shows a larger slope factor near 1.6, and ln(5.4)
+  against ln(4.2) would have put every trip about 17% further above VREF, which
+  takes fast_hot over 1.28 V. A ratio of 4.2 (336 um against 80 um, 4 um long) centres it
+  at 1.259 V at tt, with 1.250 V at slow_cold and 1.274 V at fast_hot.
+
+### Bias and sequencing
+
+- **Driver enabled before the loop had bias.** The first bias cell raised the
+  internal enable together with the beta multiplier. A re-enable at no load with
+  the output at 1.2 V could then meet an unbiased PWM comparator. The enable now
+  waits for a bias-good signal (the multiplier's own copy held against 60% of the
+  VREF/R current) followed by an rppd and cap_cmim delay of about 2 us. The
+  reenable bench covers it.
+
+### Ramp
+
+- **Soft valley.** The first valley source was not stiff against the hard
+  reset, so the valley moved with the charging current and with FSEL. The
+  capacitor is now reset hard to vss, and the valley is a pedestal: an rppd of
+  45 kohm between the capacitor and the ramp node carries the 1 MHz charging
+  current, so the ramp starts at I·R above ground. The Vp ratio between the clocks
+  is now 0.983 to 0.993 (ramp, schematic, three corners).
+
+### Converter simulation
+
+- **Timestep too small at lx.** With ngspice's default tolerances three of the
+  four regulation runs at tt stopped with 'timestep too small' at lx or pvin. The
+  trouble node is only where the error showed. The steps collapsed while the
+  PWM comparator and the driver chain switched, and the SG13G2 PSP models carry
+  internal gate, junction and bulk resistances with picosecond time constants.
+  Gear integration alone, or a smaller maximum step, xmu or rshunt, did not cure
+  it. `reltol=1e-4` did, and it is set in the configuration for every run. It
+  costs about 1.5 times the CPU time.
