@@ -13,11 +13,11 @@ vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 * 5 to 50 mA with a 100 ns edge
 iload fb 0 pwl(0 5m 20u 5m 20.1u 50m)
 
-.save v(fb) v(pvin) v(lx) v(xdut.gp)
+.save v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.xuv.out2)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 70u
-wrdata load_step.dat v(fb) v(pvin) v(lx) v(xdut.gp)
+tran 5n 70u 0 1n
+wrdata load_step.dat v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.xuv.out2)
 .endc
 .end

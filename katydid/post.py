@@ -18,6 +18,7 @@ VOUT = 1.2
 BAND = 0.03 * VOUT
 OUT = "v(fb)"
 SWITCH = ["v(pvin)", "v(lx)", "v(xdut.gp)"]
+UV_GATE = "v(xdut.xuv.out2)"
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -56,7 +57,12 @@ def regulation(data, args):
 def load_step(data, args):
     undershoot, recovery = waveform.step_response(
         data["time"], data[OUT], args.step, -1, args.window)
+    time, supply, gate = data["time"], data["v(pvin)"], data[UV_GATE]
+    after = time >= args.step
+    pushing = after & (gate < 0.5 * supply)
+    push_time = float(np.sum(np.diff(time)[pushing[:-1]]))
     return {
+        "uv_push_us": (1e6 * push_time, "us"),
         "undershoot_mv": (1e3 * undershoot, "mV"),
         "recovery_mv": (1e3 * recovery, "mV"),
         "recovery_ratio": (recovery / undershoot, ""),
@@ -84,6 +90,9 @@ def startup(data, args):
     return {"settle_us": (1e6 * settle, "us"), **peak(data, args)}
 
 
+# uv_comp's push-up device conducts while its gate is low
+EXTRA = {"load_step": [UV_GATE]}
+
 BENCHES = {
     "regulation": regulation,
     "load_step": load_step,
@@ -97,7 +106,8 @@ BENCHES = {
 
 
 def measure(bench, path, args):
-    data = waveform.load(path, [OUT] + SWITCH, args.t_end)
+    names = [OUT] + SWITCH + EXTRA.get(bench, [])
+    data = waveform.load(path, names, args.t_end)
     figures = BENCHES[bench](data, args)
     figures.update(switch_stress(data))
     return figures

@@ -11,22 +11,43 @@ def run(capsys, argv):
     return code, dict((line.split(" = ")[0], float(line.split(" = ")[1].split()[0])) for line in lines)
 
 
-def converter_run(tmp_path, bench, vout, time):
+def converter_run(tmp_path, bench, vout, time, extra=None):
     lx = np.where(np.sin(2 * np.pi * 1e6 * time) > 0, 3.25, -0.45)
     columns = {"v(fb)": vout, "v(pvin)": np.full_like(time, 3.3), "v(lx)": lx,
-               "v(xdut.gp)": np.where(lx > 0, 0.0, 3.3)}
+               "v(xdut.gp)": np.where(lx > 0, 0.0, 3.3), **(extra or {})}
     write(tmp_path / f"{bench}.dat", time, columns)
+
+
+def uv_gate(time, start, stop):
+    return {"v(xdut.xuv.out2)": np.where((time >= start) & (time < stop), 0.2, 3.3)}
 
 
 def test_load_step_figures(tmp_path, capsys):
     time = np.linspace(0, 200e-6, 40001)
-    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time)
+    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time,
+                  uv_gate(time, 100.5e-6, 103.5e-6))
     code, figures = run(capsys, ["load_step", "--dir", str(tmp_path), "--t-end", "200u", "--step", "100u"])
     assert code == 0
     assert figures["undershoot_mv"] == pytest.approx(30, rel=0.01)
     assert figures["recovery_ratio"] == pytest.approx(0.2, rel=0.01)
     assert figures["switch_vds_max_v"] == pytest.approx(3.75, rel=0.01)
     assert figures["switch_vgd_max_v"] == pytest.approx(3.75, rel=0.01)
+    assert figures["uv_push_us"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_uv_push_before_the_step_is_not_counted(tmp_path, capsys):
+    time = np.linspace(0, 200e-6, 40001)
+    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time,
+                  uv_gate(time, 90e-6, 101e-6))
+    code, figures = run(capsys, ["load_step", "--dir", str(tmp_path), "--t-end", "200u", "--step", "100u"])
+    assert code == 0
+    assert figures["uv_push_us"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_load_step_without_uv_gate_fails(tmp_path, capsys):
+    time = np.linspace(0, 200e-6, 40001)
+    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time)
+    assert post.main(["load_step", "--dir", str(tmp_path), "--t-end", "200u", "--step", "100u"]) == 1
 
 
 def test_regulation_error_includes_ripple(tmp_path, capsys):

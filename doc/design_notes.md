@@ -117,13 +117,42 @@ changed.
   current, so the ramp starts at I·R above ground. The Vp ratio between the clocks
   is now 0.983 to 0.993 (ramp, schematic, three corners).
 
+### Soft-start clamp
+
+- **Output 8 mV low.** The first clamp held ss at fb + 0.15 V. The amplifier's
+  soft-start device shares the tail with the reference device, and 150 mV above
+  inp it still conducts. The ea_offset bench with inss at 1.356 V gave -5.2 mV,
+  against -0.17 mV with inss at 1.5 V, and the converter regulated at 1.190 to
+  1.192 V at tt. The level-shift follower now carries 1.5 uA instead of 0.5 uA
+  through the same 150 kohm, and the clamp sits 376 mV above fb at tt
+  (softstart bench). The own row softstart_clamp holds it between 280 and 500 mV.
+
 ### Converter simulation
 
-- **Timestep too small at lx.** With ngspice's default tolerances three of the
-  four regulation runs at tt stopped with 'timestep too small' at lx or pvin. The
-  trouble node is only where the error showed. The steps collapsed while the
-  PWM comparator and the driver chain switched, and the SG13G2 PSP models carry
-  internal gate, junction and bulk resistances with picosecond time constants.
-  Gear integration alone, or a smaller maximum step, xmu or rshunt, did not cure
-  it. `reltol=1e-4` did, and it is set in the configuration for every run. It
-  costs about 1.5 times the CPU time.
+- **Timestep too small.** With ngspice's default settings, three of the four
+  regulation runs at tt stopped with 'timestep too small'. The node named was
+  always one that carries a large capacitor or the diode (pvin, avin, lx, or the
+  Schottky instance). The runs stopped at events: the ramp reset after the clock
+  edge, the switch turning on, and the PWM comparator turning it off.
+- We first varied the simulator alone, on the four regulation cases for 15 to
+  100 us. Gear integration, xmu, rshunt, gmin, abstol, vntol, itl4, pivrel,
+  pivtol, KLU, chgtol and trtol each moved the stop but none removed it.
+  `reltol=1e-4` stopped least often. A copy of the kit's hv models outside the
+  repository, with impact ionisation, GIDL and gate current switched off, stopped
+  at the same time point, so those branches of the model are not the trigger.
+- The power stage alone (driver, switch and board, with a pulse source in place
+  of the comparator) stopped at its first turn-on. It ran 100 us at both clocks
+  and both loads once the switch was drawn with 250 fingers of 40 um instead of
+  1000 fingers of 10 um, with trapezoidal and with gear integration. The power
+  stage with 30 ns input edges still stopped at 41 us in one of four cases, and
+  the whole converter with 250 fingers stopped in two of four cases. In those
+  runs the last accepted points show the PWM comparator's output chain switching
+  inside one 2 to 5 ns step, after which no smaller step converged, and trapezoidal
+  integration left a point-to-point oscillation on the small logic nodes.
+- The fix has two parts: the switch has 250 fingers, and every converter deck
+  limits the step to 1 ns (the fourth argument of tran). Gear integration with
+  `reltol=1e-4` also ran all four cases, at about twice the CPU time.
+- The converter runs were shortened to save CPU time: regulation runs 60 us
+  from the preset state with a 20 us window, and the load and line steps come
+  20 us after the preset with 50 and 40 us after the step. The start-up benches
+  keep the time that their rows need.
