@@ -69,7 +69,8 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
      - 67 converter transients at 4 CPU minutes each miss the 30 minute aim.
      - misses the CI time aim
      - Preset settled states, one switch instance with fingers, saved nodes only,
-       a run table.
+       a run table. Not met: the 1 ns step that the converter needs to finish
+       (design notes) makes a 60 us regulation run take 5 to 11 CPU minutes.
      - CI wall time and per-bench CPU time in the README.
    * - R9
      - Equal FSEL branches and a one-shot timed by bias current give a Vp ratio

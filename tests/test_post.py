@@ -22,11 +22,18 @@ def uv_gate(time, start, stop):
     return {"v(xdut.xuv.out2)": np.where((time >= start) & (time < stop), 0.2, 3.3)}
 
 
-def test_load_step_figures(tmp_path, capsys):
+STEP_ARGS = ["load_step", "--t-end", "200u", "--step", "100u"]
+
+
+def load_step_run(tmp_path, capsys, gate=None):
     time = np.linspace(0, 200e-6, 40001)
-    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time,
-                  uv_gate(time, 100.5e-6, 103.5e-6))
-    code, figures = run(capsys, ["load_step", "--dir", str(tmp_path), "--t-end", "200u", "--step", "100u"])
+    extra = uv_gate(time, *gate) if gate else None
+    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time, extra)
+    return run(capsys, STEP_ARGS + ["--dir", str(tmp_path)])
+
+
+def test_load_step_figures(tmp_path, capsys):
+    code, figures = load_step_run(tmp_path, capsys, (100.5e-6, 103.5e-6))
     assert code == 0
     assert figures["undershoot_mv"] == pytest.approx(30, rel=0.01)
     assert figures["recovery_ratio"] == pytest.approx(0.2, rel=0.01)
@@ -36,18 +43,14 @@ def test_load_step_figures(tmp_path, capsys):
 
 
 def test_uv_push_before_the_step_is_not_counted(tmp_path, capsys):
-    time = np.linspace(0, 200e-6, 40001)
-    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time,
-                  uv_gate(time, 90e-6, 101e-6))
-    code, figures = run(capsys, ["load_step", "--dir", str(tmp_path), "--t-end", "200u", "--step", "100u"])
+    code, figures = load_step_run(tmp_path, capsys, (90e-6, 101e-6))
     assert code == 0
     assert figures["uv_push_us"] == pytest.approx(1.0, rel=0.01)
 
 
 def test_load_step_without_uv_gate_fails(tmp_path, capsys):
-    time = np.linspace(0, 200e-6, 40001)
-    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time)
-    assert post.main(["load_step", "--dir", str(tmp_path), "--t-end", "200u", "--step", "100u"]) == 1
+    code, figures = load_step_run(tmp_path, capsys)
+    assert code == 1 and not figures
 
 
 def test_regulation_error_includes_ripple(tmp_path, capsys):

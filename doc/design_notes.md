@@ -126,6 +126,13 @@ changed.
   1.192 V at tt. The level-shift follower now carries 1.5 uA instead of 0.5 uA
   through the same 150 kohm, and the clamp sits 376 mV above fb at tt
   (softstart bench). The own row softstart_clamp holds it between 280 and 500 mV.
+- **Clamp lets go at slow_cold.** With fb at 1.2 V, 3.0 V and -40 C, the fb
+  follower's source-gate drop plus the new 225 mV leaves the 1.5 uA source without
+  headroom, and ss rose to 2.29 V (clamp_offset_mv 1089 mV in the sign-off run).
+  At fb 0 V the clamp still holds at 351 mV, so a collapsed output restarts
+  softly. Regulation is not affected, because a high ss only leaves the soft-start
+  device further off. Still open: a follower with less drop, or a lower offset
+  taken in the amplifier's input stage instead.
 
 ### Converter simulation
 
@@ -149,9 +156,26 @@ changed.
   runs the last accepted points show the PWM comparator's output chain switching
   inside one 2 to 5 ns step, after which no smaller step converged, and trapezoidal
   integration left a point-to-point oscillation on the small logic nodes.
-- The fix has two parts: the switch has 250 fingers, and every converter deck
-  limits the step to 1 ns (the fourth argument of tran). Gear integration with
-  `reltol=1e-4` also ran all four cases, at about twice the CPU time.
+- The switch now has 250 fingers, and every converter deck limits the step to
+  1 ns (the fourth argument of tran). With that, all twelve regulation runs and
+  all six load steps finish, but runs of line_step, no_load and startup still
+  stop (see signoff/pending for each). The step limit of 2 ns stopped in four of
+  four cases.
+- The cause is not closed. The power stage alone at 3.6 V still stops with 250
+  fingers and a 1 ns step. Its last accepted points show the internal source,
+  drain and bulk nodes of the driver's PSP devices (the models carry small
+  series and bulk resistances) swinging by up to 0.3 V from one step to the next,
+  the point-to-point oscillation of trapezoidal integration on stiff nodes. Gear
+  integration runs that power stage and one of the stopped line steps through,
+  but with a 1 ns step it stops a regulation run at tt at 5.7 us, where the
+  Schottky diode's convergence test fails. Gear with `reltol=1e-4` ran the four
+  regulation cases at tt, at twice the CPU time. The next step is to run every
+  converter bench with gear and `reltol=1e-4` once, and to find which of the
+  driver's internal nodes needs a physical capacitance or a slower edge.
+- In the sign-off run the benches no_load, clock_late, bias_start and switch
+  reached their operating point only through ngspice's transient fallback. The
+  enable and bias nodes start from a state that the fallback settles, so their
+  first microseconds deserve a look before a figure there is trusted.
 - The converter runs were shortened to save CPU time: regulation runs 60 us
   from the preset state with a 20 us window, and the load and line steps come
   20 us after the preset with 50 and 40 us after the step. The start-up benches
