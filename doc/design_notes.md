@@ -180,3 +180,31 @@ changed.
   from the preset state with a 20 us window, and the load and line steps come
   20 us after the preset with 50 and 40 us after the step. The start-up benches
   keep the time that their rows need.
+
+## Crossings
+
+We ran the block benches once at the crossings of the specification's ranges
+(`make crossings`, benches/crossings.toml, schematic, 2026-12-22). The crossings
+are slow_hot_low (ss, 3.0 V, 125 C, wcs passives), fast_hot_low (ff, 3.0 V,
+125 C, bcs), fast_cold_high (ff, 3.6 V, -40 C, bcs), and passives against
+transistors at 3.3 V and 27 C (ss with bcs, ff with wcs). The converter benches
+were not run there.
+
+| row | worst | where | range over the five crossings |
+|---|---|---|---|
+| ea_phase_margin | 81.1 deg | fast_hot_low | 81.1 to 95.6 deg |
+| ea_offset (nominal) | 0.114 % | slow_hot_low | 0.001 to 0.114 % |
+| bias_startup | 0.046 us | slow_hot_low | 0.019 to 0.046 us |
+| ov_trip_corners | 1.2765 V | slow_hot_low | 1.2483 to 1.2765 V |
+| uv_trip_offset | 18.0 mV | fast_cold_high | 17.5 to 18.0 mV |
+| ramp_fsel | 0.983 | slow_hot_low | 0.983 to 0.995 |
+| switch_resistance | 0.78 ohm | slow_hot_low | 0.32 to 0.78 ohm |
+| softstart_ramp | 55.2 us | fast_cold_high | 55.2 to 86.6 us, missed at three crossings |
+| softstart_clamp | 453 mV | slow_hot_low | 353 to 453 mV |
+
+The soft-start ramp leaves its 57 to 85 us budget at fast_cold_high (55.2 us),
+slow_fast_passives (56.3 us) and slow_hot_low (86.6 us). The ramp follows the
+R·C of the VREF/R resistor and the soft-start capacitor as planned. The budget
+assumed the R·C spread alone, and the mirror's spread adds about 3%. The start-up
+row (settle in 150 us) still has 60 us of margin at 86.6 us, so this is kept as a
+listed miss of the project's own row at the crossings, not mended yet.
