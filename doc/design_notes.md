@@ -204,7 +204,7 @@ were not run there.
 
 The soft-start ramp leaves its 57 to 85 us budget at fast_cold_high (55.2 us),
 slow_fast_passives (56.3 us) and slow_hot_low (86.6 us). The ramp follows the
-R·C of the VREF/R resistor and the soft-start capacitor as planned. The budget
-assumed the R·C spread alone, and the mirror's spread adds about 3%. The start-up
+R·C of the VREF/R resistor and the soft-start capacitor, and the plan's budget
+does not cover these combinations. We have not separated the mirror's share. The start-up
 row (settle in 150 us) still has 60 us of margin at 86.6 us, so this is kept as a
 listed miss of the project's own row at the crossings, not mended yet.
