@@ -61,12 +61,17 @@ def load_step(data, args):
     after = time >= args.step
     pushing = after & (gate < 0.5 * supply)
     push_time = float(np.sum(np.diff(time)[pushing[:-1]]))
-    return {
+    figures = {
         "uv_push_us": (1e6 * push_time, "us"),
         "undershoot_mv": (1e3 * undershoot, "mV"),
-        "recovery_mv": (1e3 * recovery, "mV"),
-        "recovery_ratio": (recovery / undershoot, ""),
     }
+    if recovery is None:
+        print("load_step: the output never returns to its level before the step, "
+              "so the recovery is undecided", file=sys.stderr)
+    else:
+        figures["recovery_mv"] = (1e3 * recovery, "mV")
+        figures["recovery_ratio"] = (recovery / undershoot, "")
+    return figures
 
 
 def line_step(data, args):

@@ -90,7 +90,9 @@ def step_response(time, value, t_step, direction, settle_window):
     settle_window seconds before t_step. Returns (excursion, recovery), both
     positive: the peak distance from that level in the expected direction, and
     the largest distance on the other side after that peak. A response whose
-    largest excursion lies on the other side is refused as a swapped sign.
+    largest excursion lies on the other side is refused as a swapped sign. The
+    recovery is None (undecided) when the value never returns to the level
+    after the peak, because a later overshoot cannot be ruled out.
     """
     if direction not in (-1, 1):
         raise MeasurementError(f"direction {direction} is not -1 or +1")
@@ -106,7 +108,10 @@ def step_response(time, value, t_step, direction, settle_window):
         raise MeasurementError(
             f"response goes the wrong way: {excursion * 1e3:.3g} mV expected side, "
             f"{opposite * 1e3:.3g} mV other side")
-    recovery = max(0.0, float(-np.min(deviation[peak_index:])))
+    after_peak = deviation[peak_index:]
+    if np.min(after_peak) > 0:
+        return excursion, None
+    recovery = max(0.0, float(-np.min(after_peak)))
     return excursion, recovery
 
 

@@ -48,6 +48,16 @@ def test_uv_push_before_the_step_is_not_counted(tmp_path, capsys):
     assert figures["uv_push_us"] == pytest.approx(1.0, rel=0.01)
 
 
+def test_unrecovered_load_step_prints_no_recovery(tmp_path, capsys):
+    time = np.linspace(0, 200e-6, 40001)
+    vout = np.minimum(dip(time, 100e-6, 0.030, 5e-6, 0.0), 1.2 - 0.015 * (time > 105e-6))
+    converter_run(tmp_path, "load_step", vout, time, uv_gate(time, 100.5e-6, 103.5e-6))
+    code, figures = run(capsys, STEP_ARGS + ["--dir", str(tmp_path)])
+    assert code == 0
+    assert figures["undershoot_mv"] == pytest.approx(30, rel=0.01)
+    assert "recovery_ratio" not in figures
+
+
 def test_load_step_without_uv_gate_fails(tmp_path, capsys):
     code, figures = load_step_run(tmp_path, capsys)
     assert code == 1 and not figures

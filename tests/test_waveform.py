@@ -84,6 +84,14 @@ def test_load_step_undershoot_and_recovery():
     assert recovery == pytest.approx(0.006, rel=0.01)
 
 
+def test_unrecovered_step_leaves_recovery_undecided():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = np.minimum(dip(time, 100e-6, 0.030, 5e-6, 0.0), 1.2 - 0.015 * (time > 105e-6))
+    undershoot, recovery = waveform.step_response(time, vout, 100e-6, -1, 10e-6)
+    assert undershoot == pytest.approx(0.030, rel=0.01)
+    assert recovery is None
+
+
 def test_swapped_step_is_caught():
     time = np.linspace(0, 200e-6, 20001)
     vout = 2.4 - dip(time, 100e-6, 0.030, 5e-6, 0.006)

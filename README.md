@@ -35,7 +35,7 @@ repeated.
 | regulation_typical, regulation (error, 4 runs a corner) | 3 % max | 0.07 to 0.29 % | 0.82 to 1.51 % | 1.31 to 1.57 % | met |
 | regulation_mismatch (ea_offset, 30 samples at tt) | 3 % max | 0.004 to 0.19 % | | | met |
 | load_step_undershoot (1 and 2 MHz) | 40 mV max | 20.9, 22.7 mV | 33.0, 33.2 mV | 14.0, 13.2 mV | met |
-| load_step_recovery | 0.30 max | 0, 0 | 0, 0 | 0, 0 | met |
+| load_step_recovery | 0.30 max | undecided | undecided | undecided | pending |
 | uv_comp push after the load step (uv_push_us) | | 14.4, 14.8 us | 2.9, 4.7 us | 25.3, 28.2 us | printed |
 | line_step (5 and 50 mA) | 40 mV max | stopped, stopped | 9.3, 24.5 mV | stopped, 7.9 mV | pending |
 | no_load peak (1 and 2 MHz) | 1.30 V max | stopped, 1.259 V | 1.249, 1.249 V | stopped, 1.244 V | pending |
@@ -57,7 +57,13 @@ repeated.
 | softstart_ramp (own) | 57 to 85 us | 69.4 us | 82.3 us | 58.1 us | met |
 | softstart_clamp (own) | 280 to 500 mV | 376 mV | 1089 mV | 415 mV | pending |
 
-"stopped" means that ngspice ended the run with 'timestep too small' before
+"undecided" means that the output had not returned to its level before the step
+by the end of the run, 50 us after the step. It sits 10 to 20 mV low while uv_comp
+switches on and off at its trip, and the integrator has not caught up, so no
+recovery overshoot can be measured yet. The sign-off run printed 0 for these
+runs. The measurement was then corrected to leave the figure out, and the
+load_step files of that run were measured again by hand with the corrected
+script. "stopped" means that ngspice ended the run with 'timestep too small' before
 the figure existed (design notes, converter simulation). Such a row is listed in
 signoff/pending with the runs that stopped. ngspice is deterministic, so the same
 runs stop on every machine.

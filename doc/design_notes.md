@@ -134,6 +134,18 @@ changed.
   device further off. Still open: a follower with less drop, or a lower offset
   taken in the amplifier's input stage instead.
 
+### Load step
+
+- **Recovery reported as zero.** The first measurement took the recovery
+  overshoot as the largest rise above the level before the step, after the
+  minimum. In every load-step run the output never came back to that level
+  within the 50 us after the step, so it printed 0 and the row passed. The
+  waveforms show the output 10 to 20 mV low with uv_comp switching on and off at
+  its trip, while the integrator (first zero 8 kHz) slowly catches up. The
+  measurement now leaves the recovery out when the output has not returned, and
+  the row stands in signoff/pending. It needs a longer run or a faster
+  integrator, which the loop model should size.
+
 ### Converter simulation
 
 - **Timestep too small.** With ngspice's default settings, three of the four
@@ -180,6 +192,23 @@ changed.
   from the preset state with a 20 us window, and the load and line steps come
   20 us after the preset with 50 and 40 us after the step. The start-up benches
   keep the time that their rows need.
+
+## Waveforms looked at
+
+We read the waveforms of the sign-off run (fb, lx, gp, uv_comp's gate) and of a
+hand rerun of two regulation decks at tt with vc, ramp, comp and the coil current
+also saved (2 MHz at 50 mA, 1 MHz at 5 mA). At 2 MHz and 50 mA the coil current
+falls to about 3 mA, just at the continuous boundary, and vc crosses the ramp
+cleanly once a cycle. At 1 MHz and 5 mA the coil current peaks near 45 mA and lx
+rings at about 2.7 V peak to peak around the output for the whole off-time. The
+ringing is the coil against the diode and switch capacitance with little damping.
+In both runs fb still drifts by about 1 mV over the 20 us window, so the
+regulation figures include a small part of the slow settling from the preset
+state. In no_load the output climbs after the soft-start and holds near the OV
+trip (1.25 to 1.26 V) for the rest of the run. In startup the output starts at
+-0.25 V, because the 50 mA sink is on from the start and the Schottky carries it
+before enable. The first 10 us after enable rise faster than ss, because the
+amplifier has no control while fb is below its input range.
 
 ## Crossings
 
