@@ -10,8 +10,8 @@ xne2 on enb vss vss sg13_hv_nmos w=1u l=0.5u
 xm1 nbias nbias vss vss sg13_hv_nmos w=4u l=4u $ 5 uA diode
 xm2 pd nbias rs vss sg13_hv_nmos w=16u l=4u ng=4 $ 4 times xm1
 xrs rs vss vss rppd w=1u l=105u b=0 $ sets 5 uA
-xp1 nbias pd avin avin sg13_hv_pmos w=4u l=4u
-xp2 pd pd avin avin sg13_hv_pmos w=4u l=4u
+xp1 nbias pd avin avin sg13_hv_pmos w=4u l=4u                      $ 1:1 pmos mirror, 4 um long for matching
+xp2 pd pd avin avin sg13_hv_pmos w=4u l=4u                         $ diode side of the mirror
 
 * Held in its zero state while en is low, so every start goes through the start-up branch.
 xoff1 nbias enb vss vss sg13_hv_nmos w=1u l=0.5u $ off switch
@@ -32,10 +32,10 @@ xib5 ib_uv nbias vss vss sg13_hv_nmos w=8u l=4u ng=2 $ 10 uA
 
 * VREF/R AMPLIFIER
 xat atail nbias vss vss sg13_hv_nmos w=2u l=4u $ 2.5 uA tail
-xa1 amid vref atail vss sg13_hv_nmos w=8u l=2u
-xa2 gate force atail vss sg13_hv_nmos w=8u l=2u
-xa3 amid amid avin avin sg13_hv_pmos w=2u l=4u
-xa4 gate amid avin avin sg13_hv_pmos w=2u l=4u
+xa1 amid vref atail vss sg13_hv_nmos w=8u l=2u                     $ input pair, wide for a low offset
+xa2 gate force atail vss sg13_hv_nmos w=8u l=2u                    $ matched to xa1
+xa3 amid amid avin avin sg13_hv_pmos w=2u l=4u                     $ mirror load, long for matching
+xa4 gate amid avin avin sg13_hv_pmos w=2u l=4u                     $ matched to xa3
 xcc gate vss cap_cmim w=20u l=20u $ 0.6 pF dominant pole
 xpass pr gate force vss sg13_hv_nmos w=8u l=1u $ follower
 xoffa gate enb vss vss sg13_hv_nmos w=1u l=0.5u $ off switch
@@ -111,10 +111,10 @@ xhys d18 supply_ok tap vss sg13_hv_nmos w=2u l=0.5u $ hysteresis switch
 
 * UVLO COMPARATOR
 xut utail nbias vss vss sg13_hv_nmos w=2u l=4u $ 2.5 uA tail
-xu1 umid tap utail vss sg13_hv_nmos w=8u l=2u
-xu2 uout vref utail vss sg13_hv_nmos w=8u l=2u
-xu3 umid umid avin avin sg13_hv_pmos w=2u l=4u
-xu4 uout umid avin avin sg13_hv_pmos w=2u l=4u
+xu1 umid tap utail vss sg13_hv_nmos w=8u l=2u                      $ input pair, wide for a low offset
+xu2 uout vref utail vss sg13_hv_nmos w=8u l=2u                     $ matched to xu1
+xu3 umid umid avin avin sg13_hv_pmos w=2u l=4u                     $ mirror load, long for matching
+xu4 uout umid avin avin sg13_hv_pmos w=2u l=4u                     $ matched to xu3
 xu5 ulow uout avin avin sg13_hv_pmos w=2u l=4u $ second stage
 xu6 ulow nbias vss vss sg13_hv_nmos w=0.8u l=4u $ 1 uA sink
 xu7 supply_ok ulow avin avin sg13_hv_pmos w=1u l=0.5u
@@ -143,10 +143,10 @@ xdl4 settled delayb vss vss sg13_hv_nmos w=1u l=0.5u
 xna1 nand on avin avin sg13_hv_pmos w=1u l=0.5u
 xna2 nand supply_ok avin avin sg13_hv_pmos w=1u l=0.5u
 xna3 nand settled avin avin sg13_hv_pmos w=1u l=0.5u
-xna4 nand on s1 vss sg13_hv_nmos w=3u l=0.5u
-xna5 s1 supply_ok s2 vss sg13_hv_nmos w=3u l=0.5u
-xna6 s2 settled vss vss sg13_hv_nmos w=3u l=0.5u
+xna4 nand on s1 vss sg13_hv_nmos w=3u l=0.5u                       $ three in series at three times the unit width
+xna5 s1 supply_ok s2 vss sg13_hv_nmos w=3u l=0.5u                  $ series stack
+xna6 s2 settled vss vss sg13_hv_nmos w=3u l=0.5u                   $ series stack
 xen1 enable nand avin avin sg13_hv_pmos w=4u l=0.5u $ drives three gate loads
-xen2 enable nand vss vss sg13_hv_nmos w=2u l=0.5u
+xen2 enable nand vss vss sg13_hv_nmos w=2u l=0.5u                  $ half of xen1 for equal edges
 
 .ends bias

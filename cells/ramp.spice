@@ -7,7 +7,7 @@ xref_res pbias vss vss rppd w=0.5u l=460u b=0                      $ (VIN - Vsg)
 * CHARGING MIRROR
 xcharge ramp pbias avin avin sg13_hv_pmos w=40u l=2u ng=20         $ 1 MHz branch, 20 fingers
 xfast fast pbias avin avin sg13_hv_pmos w=42u l=2u ng=21           $ 21 fingers, total 2.05x at 2 MHz
-xfast_switch top fsel_n fast avin sg13_hv_pmos w=4u l=0.4u
+xfast_switch top fsel_n fast avin sg13_hv_pmos w=4u l=0.4u         $ switches the FSEL branch, minimum length
 xcap top vss cap_cmim w=80u l=80u                                  $ 9.6 pF, Vp 1.0 V at 3.3 V
 
 * VALLEY
@@ -29,16 +29,16 @@ xdelay_res clk_n delay vss rppd w=0.5u l=96u b=0                   $ 50 kohm
 xdelay_cap delay vss cap_cmim w=20.5u l=20.5u                      $ 0.63 pF, 0.69 RC near 22 ns
 xdelay_inv avin vss delay delay_n ramp_inv wn=1u wp=2u
 xdelay_buf avin vss delay_n delay_d ramp_inv wn=1u wp=2u
-xgate_p1 reset_n clk_d avin avin sg13_hv_pmos w=2u l=0.4u
-xgate_p2 reset_n delay_d avin avin sg13_hv_pmos w=2u l=0.4u
+xgate_p1 reset_n clk_d avin avin sg13_hv_pmos w=2u l=0.4u          $ NAND3 pull-ups
+xgate_p2 reset_n delay_d avin avin sg13_hv_pmos w=2u l=0.4u        $ NAND3 pull-up
 xgate_p3 reset_n en avin avin sg13_hv_pmos w=2u l=0.4u            $ en low blocks the reset, ramp rises to its top
-xgate_n1 reset_n clk_d stack1 vss sg13_hv_nmos w=3u l=0.45u
-xgate_n2 stack1 delay_d stack2 vss sg13_hv_nmos w=3u l=0.45u
-xgate_n3 stack2 en vss vss sg13_hv_nmos w=3u l=0.45u
+xgate_n1 reset_n clk_d stack1 vss sg13_hv_nmos w=3u l=0.45u        $ three in series, 1.5 times wider
+xgate_n2 stack1 delay_d stack2 vss sg13_hv_nmos w=3u l=0.45u       $ series stack
+xgate_n3 stack2 en vss vss sg13_hv_nmos w=3u l=0.45u               $ series stack
 xreset_drv avin vss reset_n reset ramp_inv wn=8u wp=16u
 .ends ramp
 
 .subckt ramp_inv avin vss in out wn=1u wp=2u
-xp out in avin avin sg13_hv_pmos w={wp} l=0.4u
-xn out in vss vss sg13_hv_nmos w={wn} l=0.45u
+xp out in avin avin sg13_hv_pmos w={wp} l=0.4u                     $ width set by each stage
+xn out in vss vss sg13_hv_nmos w={wn} l=0.45u                      $ width set by each stage
 .ends ramp_inv

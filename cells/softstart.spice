@@ -12,7 +12,7 @@ xnd nb nb vss vss sg13_hv_nmos w=1u l=10u $ nmos reference diode
 
 * CAPACITOR AND RESET
 xc1 ss vss cap_cmim w=101u l=101u $ two halves of 31 pF, 70 us to 1.2 V
-xc2 ss vss cap_cmim w=101u l=101u
+xc2 ss vss cap_cmim w=101u l=101u                                  $ second half
 xrst ss enb vss vss sg13_hv_nmos w=2u l=0.5u $ discharges ss while en is low
 
 * CLAMP LEVEL SHIFT
@@ -27,8 +27,8 @@ xfs vss ss shift_ss shift_ss sg13_hv_pmos w=10u l=2u $ follower
 
 * CLAMP
 xpt tail iref avin avin sg13_hv_pmos w=4u l=10u $ 1 uA tail
-xca sense shift_fb tail tail sg13_hv_pmos w=10u l=2u
-xcb vss shift_ss tail tail sg13_hv_pmos w=10u l=2u
+xca sense shift_fb tail tail sg13_hv_pmos w=10u l=2u               $ clamp pair, equal to the followers
+xcb vss shift_ss tail tail sg13_hv_pmos w=10u l=2u                 $ matched to xca
 xno sense nb vss vss sg13_hv_nmos w=1u l=10u $ 0.5 uA offset sink
 xnk sense sense vss vss sg13_hv_nmos w=1u l=10u $ takes only the excess
 xnc ss sense vss vss sg13_hv_nmos w=2u l=10u $ twice the excess out of ss

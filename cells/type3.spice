@@ -10,7 +10,7 @@ xc3a mid3 inn cap_cmim w=72u l=72u $ 7.8 pF
 * FEEDBACK BRANCH
 xr2 comp mid2 0 rppd w=0.5u l=1285u b=0 $ 660k, R2/R1 = 3 sets the crossover
 xc1a mid2 inn cap_cmim w=100u l=100u $ C1 = 30 pF in two halves, 8 kHz zero
-xc1b mid2 inn cap_cmim w=100u l=100u
+xc1b mid2 inn cap_cmim w=100u l=100u                               $ second half of C1
 xc2 comp inn cap_cmim w=18u l=18u $ 0.49 pF, 490 kHz pole
 
 * ISOLATION
