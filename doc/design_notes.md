@@ -71,7 +71,8 @@ output, while uv_comp's 2.5 uA lifts vc by about 0.25 V.
 
 The amplifier must not add phase lag at the network's poles. Its noise gain there
 is 1 + Z_f/Z_i, about 13, so a GBW of 10 MHz keeps its own pole above 700 kHz.
-The amplifier reached 15 MHz at tt and 11 MHz at fast_hot (ea_loop).
+The amplifier reached 15 MHz at tt and 11 MHz at fast_hot (ea_loop, schematic,
+sign-off run of 2026-12-22).
 
 Two results miss the loop budget. The CCM crossover of 85 kHz is above the 60 to
 70 kHz target, because the continuous plant with the diode drop (VIN + V_D) is
@@ -97,7 +98,8 @@ changed.
   sg13_hv pair in weak inversion shows a larger slope factor near 1.6, and ln(5.4)
   against ln(4.2) would have put every trip about 17% further above VREF, which
   takes fast_hot over 1.28 V. A ratio of 4.2 (336 um against 80 um, 4 um long) centres it
-  at 1.259 V at tt, with 1.250 V at slow_cold and 1.274 V at fast_hot.
+  at 1.259 V at tt, with 1.250 V at slow_cold and 1.274 V at fast_hot (ov_trip,
+  schematic, sign-off run).
 
 ### Bias and sequencing
 
@@ -121,11 +123,12 @@ changed.
 
 - **Output 8 mV low.** The first clamp held ss at fb + 0.15 V. The amplifier's
   soft-start device shares the tail with the reference device, and 150 mV above
-  inp it still conducts. The ea_offset bench with inss at 1.356 V gave -5.2 mV,
-  against -0.17 mV with inss at 1.5 V, and the converter regulated at 1.190 to
-  1.192 V at tt. The level-shift follower now carries 1.5 uA instead of 0.5 uA
-  through the same 150 kohm, and the clamp sits 376 mV above fb at tt
-  (softstart bench). The own row softstart_clamp holds it between 280 and 500 mV.
+  inp it still conducts. A hand run of the ea_offset deck at tt (schematic) with
+  inss at 1.356 V gave -5.2 mV, against -0.17 mV with inss at 1.5 V, and the
+  converter regulated at 1.190 to 1.192 V at tt (regulation, schematic). The
+  level-shift follower now carries 1.5 uA instead of 0.5 uA through the same
+  150 kohm, and the clamp sits 376 mV above fb at tt (softstart bench,
+  schematic). The own row softstart_clamp holds it between 280 and 500 mV.
 - **Clamp lets go at slow_cold.** With fb at 1.2 V, 3.0 V and -40 C, the fb
   follower's source-gate drop plus the new 225 mV leaves the 1.5 uA source without
   headroom, and ss rose to 2.29 V (clamp_offset_mv 1089 mV in the sign-off run).
