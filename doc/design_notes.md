@@ -134,8 +134,15 @@ changed.
   headroom, and ss rose to 2.29 V (clamp_offset_mv 1089 mV in the sign-off run).
   At fb 0 V the clamp still holds at 351 mV, so a collapsed output restarts
   softly. Regulation is not affected, because a high ss only leaves the soft-start
-  device further off. Still open: a follower with less drop, or a lower offset
-  taken in the amplifier's input stage instead.
+  device further off. Fixed by removing both followers: a pmos pair now compares
+  ss with fb directly, and a 170 kohm rppd in the fb side's source sets the
+  offset as a VREF/R current times a resistor matched to the reference resistor.
+  The stack is one source-gate drop above ss instead of two. Hand runs of the
+  softstart deck (schematic) give clamp_offset_mv 393 / 400 / 387 mV at tt /
+  slow_cold / fast_hot, and 436 to 517 mV with fb at 0 V. A first cut with
+  330 um of resistor gave 479 / 488 / 471 mV, 90 mV above the hand estimate,
+  which took 517 ohm per um of 0.5 um wide rppd; the runs imply about 630, so
+  the resistor was shortened to 265 um.
 
 ### Load step
 
@@ -232,7 +239,7 @@ were not run there.
 | ramp_fsel | 0.983 | slow_hot_low | 0.983 to 0.995 |
 | switch_resistance | 0.78 ohm | slow_hot_low | 0.32 to 0.78 ohm |
 | softstart_ramp | 55.2 us | fast_cold_high | 55.2 to 86.6 us, missed at three crossings |
-| softstart_clamp | 453 mV | slow_hot_low | 353 to 453 mV |
+| softstart_clamp | 402 mV | fast_cold_high | 384 to 402 mV (clamp with the pmos pair; rerun by `signoff sim` at each crossing) |
 
 The soft-start ramp leaves its 57 to 85 us budget at fast_cold_high (55.2 us),
 slow_fast_passives (56.3 us) and slow_hot_low (86.6 us). The ramp follows the
