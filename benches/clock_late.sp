@@ -14,7 +14,7 @@ vclk clk_src 0 pulse(0 {vdd} 205u 5n 5n {tclk/2 - 5n} {tclk})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 300u 0 1n
+tran 20n 300u 0 5n
 wrdata clock_late.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

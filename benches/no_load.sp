@@ -13,7 +13,7 @@ vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 140u 0 1n
+tran 5n 140u 0 5n
 wrdata no_load.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

@@ -14,7 +14,7 @@ iload fb 0 50m
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 170u 0 1n
+tran 5n 170u 0 5n
 wrdata startup.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end
