@@ -1,13 +1,6 @@
 * Converter on its board. The deck defines the sources vin, clk_src and en_src, the
 * load and the parameters fsel and tclk.
 
-* INTEGRATION
-* Trapezoidal integration leaves a point-to-point oscillation on the driver's stiff
-* internal nodes and stops runs with 'timestep too small'; gear with a tighter
-* reltol runs them through (design notes, converter simulation). Each deck limits
-* the step to 5 ns.
-.option method=gear reltol=1e-4
-
 * SUPPLY AMMETERS
 vpvin vin pvin_src 0
 vavin vin avin_src 0

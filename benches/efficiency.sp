@@ -14,7 +14,7 @@ iload fb 0 30m
 * 40 whole cycles after the preset has settled
 .save v(fb) v(vin) i(vpvin) i(vavin)
 .control
-tran 5n 60u 0 5n
+tran 5n 60u 0 1n
 let power = v(vin)*(i(vpvin) + i(vavin))
 meas tran pin avg power from=30u to=60u
 meas tran vout avg v(fb) from=30u to=60u

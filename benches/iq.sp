@@ -15,7 +15,7 @@ iload fb 0 5m
 * controller current with gate charge aside
 .save v(fb) i(vavin)
 .control
-tran 5n 40u 0 5n
+tran 5n 40u 0 1n
 meas tran iavin avg i(vavin) from=20u to=40u
 let controller_ma = 1e3*iavin
 echo "controller_ma = $&controller_ma mA"

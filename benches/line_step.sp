@@ -2,6 +2,7 @@ line_step
 .include $ROOT/benches/board.inc
 .include $ROOT/cells/katydid_buck.spice
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/gear.inc
 .param fsel=1 iload=5m
 .param tclk={1u/(1 + fsel)} iset={iload}
 .include $ROOT/benches/preset.inc

@@ -17,7 +17,7 @@ iload fb 0 pwl(0 5m 20u 5m 20.1u 50m)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 70u 0 5n
+tran 5n 70u 0 1n
 wrdata load_step.dat v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.xuv.out2)
 .endc
 .end

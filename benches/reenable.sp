@@ -15,7 +15,7 @@ vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 100u 0 5n
+tran 5n 100u 0 1n
 wrdata reenable.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

@@ -15,7 +15,7 @@ iload fb 0 {iload}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 60u 0 5n
+tran 5n 60u 0 1n
 wrdata regulation.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

@@ -2,6 +2,7 @@ startup
 .include $ROOT/benches/board.inc
 .include $ROOT/cells/katydid_buck.spice
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/gear.inc
 .param fsel=0
 .param tclk=1u
 
