@@ -134,15 +134,25 @@ changed.
   headroom, and ss rose to 2.29 V (clamp_offset_mv 1089 mV in the sign-off run).
   At fb 0 V the clamp still holds at 351 mV, so a collapsed output restarts
   softly. Regulation is not affected, because a high ss only leaves the soft-start
-  device further off. Fixed by removing both followers: a pmos pair now compares
-  ss with fb directly, and a 170 kohm rppd in the fb side's source sets the
-  offset as a VREF/R current times a resistor matched to the reference resistor.
-  The stack is one source-gate drop above ss instead of two. Hand runs of the
-  softstart deck (schematic) give clamp_offset_mv 393 / 400 / 387 mV at tt /
-  slow_cold / fast_hot, and 436 to 517 mV with fb at 0 V. A first cut with
-  330 um of resistor gave 479 / 488 / 471 mV, 90 mV above the hand estimate,
-  which took 517 ohm per um of 0.5 um wide rppd; the runs imply about 630, so
-  the resistor was shortened to 265 um.
+  device further off.
+- **Second attempt, held back.** Both followers removed: one pmos pair (20/2 um,
+  4 uA tail) compares ss with fb directly, and a 170 kohm rppd (0.5/265 um) in
+  the fb side's source sets the offset as a VREF/R current times a resistor
+  matched to the reference resistor, with 2 uA held back from the fb side. The
+  stack is then one source-gate drop above ss instead of two. Hand runs of the
+  softstart deck (schematic) gave clamp_offset_mv 393 / 400 / 387 mV at tt /
+  slow_cold / fast_hot and 384 to 402 mV at the five crossings (`signoff sim`
+  with benches/crossings.toml), and 436 to 517 mV with fb at 0 V. A first cut
+  with 330 um of resistor gave 479 / 488 / 471 mV: the hand estimate took 517
+  ohm per um of 0.5 um wide rppd, and the runs imply about 630. In a whole CI
+  run, though, the converter with this clamp stopped with 'timestep too small'
+  in two runs of rows that are met: regulation at fast_hot, 2 MHz, 50 mA at
+  23.9 us, and the load step at slow_cold, 2 MHz, at 26.9 us. In those runs ss
+  sits within 30 mV of where the first clamp holds it (393 against 376 mV at tt,
+  387 against 415 mV at fast_hot), which leaves the soft-start device off either
+  way; the small change of the circuit moved the simulator's stops (converter
+  simulation, below). The first clamp stays in cells/softstart.spice
+  until the converter runs no longer stop, and the row stays pending.
 
 ### Load step
 
@@ -194,6 +204,27 @@ changed.
   regulation cases at tt, at twice the CPU time. The next step is to run every
   converter bench with gear and `reltol=1e-4` once, and to find which of the
   driver's internal nodes needs a physical capacitance or a slower edge.
+- Hand runs of three decks that had stopped in the sign-off run, with gear,
+  `reltol=1e-4`, a 5 ns step limit and the second soft-start clamp (schematic, tt):
+  line_step at 5 mA ran its 60 us through (7.95 mV), and no_load at 1 MHz ran
+  its 140 us through (peak 1.260 V). One trial with xmu=0.4 under trapezoidal
+  integration stopped no_load earlier, at 16.4 us.
+- A whole CI run with gear in every converter deck (and the second soft-start
+  clamp) then stopped two regulation
+  runs at tt, at 50 mA and both clocks, near 45 us ('trouble with node pvin' and
+  with the Schottky instance), runs that trapezoidal integration with a 1 ns step
+  runs through. So the integration is now chosen per deck: line_step, no_load,
+  startup, vin_ramp and clock_late include benches/gear.inc (gear,
+  `reltol=1e-4`, 5 ns), and regulation, load_step, iq, efficiency and reenable
+  keep trapezoidal integration with 1 ns. Three regulation cases finished under
+  both (gear in the stopped CI run, trapezoidal in the sign-off run, which still
+  had the follower clamp): the error was 0.064 against 0.073 % at tt, 1 MHz,
+  5 mA; 1.118 against 1.124 % at slow_cold, 1 MHz, 50 mA; and 1.384 against
+  1.387 % at fast_hot, 1 MHz, 5 mA.
+- Neither method is a cure, and the cause in the circuit is still open. A run
+  that stops only through a numerical oscillation may stop on one machine and
+  finish on another, and a row listed as pending for such a stop fails sign-off
+  when nothing fails under it.
 - In the sign-off run the benches no_load, clock_late, bias_start and switch
   reached their operating point only through ngspice's transient fallback. The
   enable and bias nodes start from a state that the fallback settles, so their
@@ -239,7 +270,7 @@ were not run there.
 | ramp_fsel | 0.983 | slow_hot_low | 0.983 to 0.995 |
 | switch_resistance | 0.78 ohm | slow_hot_low | 0.32 to 0.78 ohm |
 | softstart_ramp | 55.2 us | fast_cold_high | 55.2 to 86.6 us, missed at three crossings |
-| softstart_clamp | 402 mV | fast_cold_high | 384 to 402 mV (clamp with the pmos pair; rerun by `signoff sim` at each crossing) |
+| softstart_clamp | 453 mV | slow_hot_low | 353 to 453 mV |
 
 The soft-start ramp leaves its 57 to 85 us budget at fast_cold_high (55.2 us),
 slow_fast_passives (56.3 us) and slow_hot_low (86.6 us). The ramp follows the
