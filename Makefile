@@ -19,12 +19,13 @@ signoff: setup
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, then what is still open
+# what is still open, then every configuration, so that the verdict is the last line
 test: pytest
+	$(MAKE) --no-print-directory pending
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
-	done; $(MAKE) --no-print-directory pending; exit $$status
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -113,7 +113,7 @@ The 1 ns step limit that the converter needs sets the cost (design notes).
 Two commands set up a fresh machine and run everything:
 
     make signoff    # sign-off of the converter
-    make test       # pytest, then `signoff run` on every configuration, then the pending list
+    make test       # pytest, the pending list, then `signoff run` on every configuration
 
 `make sim BENCH=load_step CORNER=tt` runs one bench at one corner while designing,
 and `make crossings` runs the block benches at the crossings of the
