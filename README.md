@@ -65,8 +65,12 @@ runs. The measurement was then corrected to leave the figure out, and the
 load_step files of that run were measured again by hand with the corrected
 script. "stopped" means that ngspice ended the run with 'timestep too small' before
 the figure existed (design notes, converter simulation). Such a row is listed in
-signoff/pending with the runs that stopped. ngspice is deterministic, so the same
-runs stop on every machine.
+signoff/pending with the runs that stopped. On this machine the same deck stops
+at the same time point in every run, but hand runs show that a change as small as
+ngspice's first time step moves a stop to another run or removes it (design
+notes, converter simulation). A machine with another processor may therefore
+stop other runs, and a pending row under which nothing fails there makes the
+sign-off fail.
 
 Other figures of the same run:
 

@@ -225,6 +225,40 @@ changed.
   that stops only through a numerical oscillation may stop on one machine and
   finish on another, and a row listed as pending for such a stop fails sign-off
   when nothing fails under it.
+- Hand runs on 2026-12-23 (schematic, tt, the line_step decks at 5 and 50 mA
+  and the startup deck at slow_cold, which stop under trapezoidal integration with
+  a 1 ns step at 30.7, 58.7 and 55.7 us) tried the simulator once more:
+  - `itl4=100` (Newton iterations a time point) left all three stops at the
+    same time points, to the printed digit.
+  - The same 50 mA deck with `itl4=100` and the print step of tran set to 1 ns
+    instead of 5 ns ran its 60 us through (10.5 mV). The print step changes only
+    the first step, so the whole trajectory moved.
+  - `chgtol=1e-17` ran the 50 mA deck through and stopped the 5 mA deck at
+    56.3 us; `trtol=1` ran the 5 mA deck through and stopped the 50 mA deck at
+    43.4 us. Both cost 1.5 to 2 times the CPU time.
+  - Gear with `reltol=1e-4` and `itl4=100` still stopped the 50 mA deck at
+    21.4 us; gear with the default reltol stopped it at 15.2 us.
+  - Backward Euler (`maxord=1`) took about 2800 points a microsecond instead of
+    1100, four times the CPU time, which the CI cannot carry for every run, and
+    was not run to the end.
+  A stop that a change of the first step moves is a chaotic outcome, not a
+  property of the circuit, so no setting here is counted as a fix.
+- What the last points before a stop show. In the trapezoidal stop of the 5 mA
+  line step (every node saved up to the stop) the comparator's output buffers,
+  the driver's enable gate and the four tapered stages all switch inside one
+  0.29 ns step: b2 falls from 3.6 to 0.36 V, pwm rises from 0 to 3.35 V and the
+  driver stages s1, s2 and s3 move by 1 to 2.5 V, each in the same step. The
+  next points overshoot the rails (pwm 3.73 V on a 3.6 V supply, the driver's
+  gate node -0.2 V), and the ramp's reset gate alternates by 0.07 V from step to
+  step, the undamped mode of trapezoidal integration on a node with almost no
+  capacitance. After that no smaller step converged. In the gear stop of the
+  50 mA line step (during the 1 us edge of VIN) the last accepted points are
+  smooth: the comparator has just begun to move (its side node from 1.53 to
+  1.13 V over 15 ns) and nothing else changes fast. The logic nodes inside
+  pwm_comp, driver and ramp carry only their gate and junction capacitance; the
+  estimated wire loads sit on the long nets alone. Whether a physical wire load
+  on each short logic net (a few fF) slows the chain enough to be resolved is
+  the next thing to try.
 - In the sign-off run the benches no_load, clock_late, bias_start and switch
   reached their operating point only through ngspice's transient fallback. The
   enable and bias nodes start from a state that the fallback settles, so their
