@@ -69,8 +69,11 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
      - 67 converter transients at 4 CPU minutes each miss the 30 minute aim.
      - misses the CI time aim
      - Preset settled states, one switch instance with fingers, saved nodes only,
-       a run table. Not met: the 1 ns step that the converter needs to finish
-       (design notes) makes a 60 us regulation run take 5 to 11 CPU minutes.
+       a run table. Not met: the 1 ns step of trapezoidal integration, or gear
+       integration with a 5 ns step in line_step, no_load, startup, vin_ramp and
+       clock_late, which the converter needs to finish (design notes), makes a
+       60 us regulation run take 5 to 11 CPU minutes and a 140 us no-load run
+       up to 32.
      - CI wall time and per-bench CPU time in the README.
    * - R9
      - Equal FSEL branches and a one-shot timed by bias current give a Vp ratio

@@ -37,10 +37,10 @@ repeated.
 | load_step_undershoot (1 and 2 MHz) | 40 mV max | 20.9, 22.7 mV | 33.0, 33.2 mV | 14.0, 13.2 mV | met |
 | load_step_recovery | 0.30 max | undecided | undecided | undecided | pending |
 | uv_comp push after the load step (uv_push_us) | | 14.4, 14.8 us | 2.9, 4.7 us | 25.3, 28.2 us | printed |
-| line_step (5 and 50 mA) | 40 mV max | stopped, stopped | 9.3, 24.5 mV | stopped, 7.9 mV | pending |
-| no_load peak (1 and 2 MHz) | 1.30 V max | stopped, 1.259 V | 1.249, 1.249 V | stopped, 1.244 V | pending |
-| startup_settle | 150 us max | stopped | stopped | 56.3 us | pending |
-| startup_peak | 1.30 V max | stopped | stopped | 1.220 V | pending |
+| line_step (5 and 50 mA) | 40 mV max | 7.96 mV, stopped | 8.84, 24.62 mV | 9.06, 7.34 mV | pending |
+| no_load peak (1 and 2 MHz) | 1.30 V max | stopped, 1.259 V | 1.249, 1.249 V | 1.254, 1.244 V | pending |
+| startup_settle | 150 us max | 96.8 us | 115.7 us | 56.3 us | met |
+| startup_peak | 1.30 V max | 1.237 V | 1.244 V | 1.220 V | met |
 | controller_current (1 and 2 MHz) | 1.2 mA max | 0.353, 0.373 mA | | | met |
 | efficiency (stretch, 30 mA, 1 MHz) | 75 % min | 75.4 % | | | met |
 | ov_trip_corners | 1.24 to 1.28 V | 1.2591 V | 1.2500 V | 1.2742 V | met |
@@ -50,7 +50,7 @@ repeated.
 | ramp_fsel | 0.95 to 1.05 | 0.989 | 0.983 | 0.993 | met |
 | line_rejection, loop_crossover, loop_phase_margin, model_agreement | | | | | model not built |
 | vin_ramp_peak (own) | 1.30 V max | stopped | time-out | time-out | pending |
-| clock_late_peak (own) | 1.30 V max | stopped | 1.249 V | 1.279 V | pending |
+| clock_late_peak (own) | 1.30 V max | 1.262 V | 1.249 V | 1.279 V | met |
 | reenable_peak (own) | 1.30 V max | 1.200 V | 1.204 V | 1.200 V | met |
 | uv_trip_offset (own) | 15 to 20 mV | 17.9 mV | 17.6 mV | 18.2 mV | met |
 | switch_resistance (own) | 1 ohm max | 0.48 ohm | 0.61 ohm | 0.43 ohm | met |
