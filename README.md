@@ -23,12 +23,22 @@ second reference, and bounds both no-load operation and start-up.
 ## Results
 
 Figures from one run of `make test` (`signoff run signoff/katydid_buck.toml`)
-on a clean clone on 2026-12-22, all from the schematic (no block is drawn yet),
+on a clean clone on 2026-12-23, all from the schematic (no block is drawn yet),
 at the locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs
 passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives). That run ended in
-SIGNOFF FAIL, because signoff/pending did not yet list the rows marked pending
-below. The pending list was then completed from its report, and no run was
-repeated.
+SIGNOFF FAIL for two reasons. The planted fault fsel_disconnected no longer
+applied to the ramp cell, whose lines had gained their size comments since the
+patch was written; the patch was rebased, and a pytest test now applies every
+fault patch to a copy of the cells. And signoff/pending still listed
+startup_settle, startup_peak, clock_late_peak and vin_ramp_peak, whose runs all
+finished and met; those rows were removed. The rows marked pending below are
+exactly those that failed in that run. The two fault runs were then repeated
+with `signoff run --only faults` on the rebased patch: ov_equal_pair fails
+ov_trip_corners (1.2014 to 1.2018 V) and fsel_disconnected fails ramp_fsel
+(0.479 to 0.486). The clean baseline that this command also starts, a whole
+spec run on 4 cores, was stopped, and the whole sign-off was not repeated, so
+the verdict SIGNOFF OPEN for the commit as it stands is predicted from that
+run's report, not yet seen.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -49,7 +59,7 @@ repeated.
 | bias_startup | 10 us max | 0.027 us | 0.029 us | 0.030 us | met |
 | ramp_fsel | 0.95 to 1.05 | 0.989 | 0.983 | 0.993 | met |
 | line_rejection, loop_crossover, loop_phase_margin, model_agreement | | | | | model not built |
-| vin_ramp_peak (own) | 1.30 V max | stopped | time-out | time-out | pending |
+| vin_ramp_peak (own) | 1.30 V max | 1.260 V | 1.251 V | 1.250 V | met |
 | clock_late_peak (own) | 1.30 V max | 1.262 V | 1.249 V | 1.279 V | met |
 | reenable_peak (own) | 1.30 V max | 1.200 V | 1.204 V | 1.200 V | met |
 | uv_trip_offset (own) | 15 to 20 mV | 17.9 mV | 17.6 mV | 18.2 mV | met |
@@ -60,10 +70,9 @@ repeated.
 "undecided" means that the output had not returned to its level before the step
 by the end of the run, 50 us after the step. It sits 10 to 20 mV low while uv_comp
 switches on and off at its trip, and the integrator has not caught up, so no
-recovery overshoot can be measured yet. The sign-off run printed 0 for these
-runs. The measurement was then corrected to leave the figure out, and the
-load_step files of that run were measured again by hand with the corrected
-script. "stopped" means that ngspice ended the run with 'timestep too small' before
+recovery overshoot can be measured yet, and the measurement prints no
+recovery_ratio (an earlier version printed 0 there and so passed the row).
+"stopped" means that ngspice ended the run with 'timestep too small' before
 the figure existed (design notes, converter simulation). Such a row is listed in
 signoff/pending with the runs that stopped. On this machine the same deck stops
 at the same time point in every run, but hand runs show that a change as small as
@@ -81,36 +90,39 @@ Other figures of the same run:
 | ramp reset pulse | 25.5 ns | 31.1 ns | 20.6 ns |
 | UVLO rising, falling | 2.706 V, 2.556 V | 2.706 V, 2.554 V | 2.706 V, 2.560 V |
 | enable after EN (bias-good and delay) | 2.15 us | 2.60 us | 1.79 us |
-| largest switch VDS over all converter runs | 3.86 V | 4.06 V | 4.43 V |
+| largest switch VDS over all converter runs | 4.22 V | 4.06 V | 4.42 V |
 
-The switch sees up to 4.43 V across drain and source (clock_late at fast_hot)
-and 4.36 V in start-up, above the 3.3 V that the kit states for sg13_hv devices.
+The switch sees up to 4.42 V across drain and source (clock_late at fast_hot)
+and 4.35 V in start-up, above the 3.3 V that the kit states for sg13_hv devices.
 No cascode is used yet. Vp at fast_hot is 42% above its 1.0 V target, and the
 reset pulse at slow_cold is 1 ns over its 30 ns budget. Both come from R·C spread
 and leave ramp_fsel met.
 
 ## Run time
 
-The whole CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 101
-minutes, of which the sign-off took 99. The 30 minute aim is not met.
+The whole CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 127
+minutes, of which the sign-off took 126; for its last 40 minutes a second CI run
+shared the machine, which slowed the last vin_ramp run. The 30 minute aim is not
+met. signoff runs the locked rows before the project's own, so the three 1 ms
+vin_ramp runs start last and add about an hour at the end.
 
-Each converter run's CPU time from the same run (minutes, fewest to most):
+Each converter run's CPU time from the same run (minutes, fewest to most, read
+from `ps` every 20 s):
 
-| bench | runs | CPU minutes a run |
-|---|---|---|
-| regulation (60 us) | 12 | 5.0 to 11.0 |
-| load_step (70 us) | 6 | 5.6 to 12.7 |
-| line_step (60 us) | 6 | 2.3 to 11.5 |
-| no_load (140 us) | 6 | 8.5 to 21.7 |
-| startup (170 us) | 3 | 8.5 to 14.3 |
-| iq (40 us), efficiency (60 us) | 3 | 3.8 to 5.0 |
-| vin_ramp (1.05 ms) | 3 | 50 (stopped), over 60 (limit) |
-| clock_late (300 us) | 3 | 13.1 to 26.8 |
-| reenable (100 us) | 3 | 6.3 to 10.0 |
+| bench | integration | runs | CPU minutes a run |
+|---|---|---|---|
+| regulation (60 us) | trapezoidal, 1 ns | 12 | 5.0 to 11.0 |
+| load_step (70 us) | trapezoidal, 1 ns | 6 | 5.8 to 13.4 |
+| line_step (60 us) | gear, 5 ns | 6 | 4.8 to 26.5 |
+| no_load (140 us) | gear, 5 ns | 6 | 9.0 to 42.2 |
+| startup (170 us) | gear, 5 ns | 3 | 20.8 to 37.5 |
+| iq (40 us), efficiency (60 us) | trapezoidal, 1 ns | 3 | 4.4 to 5.2 |
+| vin_ramp (1.05 ms) | gear, 5 ns | 3 | 43.5 to 63.7 |
+| clock_late (300 us) | gear, 5 ns | 3 | 11.1 to 19.7 |
+| reenable (100 us) | trapezoidal, 1 ns | 3 | 6.7 to 10.8 |
 
 The design review's budget of 3 CPU minutes a converter transient is not met.
-The 1 ns step limit that the converter needs sets the cost (design notes).
-
+The step limit that the converter needs to finish sets the cost (design notes).
 
 ## Running it
 

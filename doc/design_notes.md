@@ -259,6 +259,25 @@ changed.
   estimated wire loads sit on the long nets alone. Whether a physical wire load
   on each short logic net (a few fF) slows the chain enough to be resolved is
   the next thing to try.
+- The whole sign-off run of 2026-12-23 (schematic) with the per-deck choice:
+  the trapezoidal decks gave the same figures as before to the printed digit,
+  and of the 21 runs under gear two stopped, line_step at tt, 50 mA, at 21.4 us
+  and no_load at tt, 1 MHz, at 66.7 us. Every startup, clock_late and vin_ramp
+  run finished and met its row (startup settles in 56 to 116 us and peaks at
+  1.220 to 1.244 V; clock_late peaks at 1.249 to 1.279 V; vin_ramp at 1.250 to
+  1.260 V). vin_ramp costs 44 to 64 CPU minutes a run under gear with a 5 ns
+  step, and as the project's own row it runs last.
+- **Fault patch out of date.** The same run ended in SIGNOFF FAIL because the
+  planted fault fsel_disconnected no longer applied: the ramp cell's FSEL switch
+  line had gained its size comment after the patch was written, so the patch's
+  context no longer matched, and the fault check ended in an error. The
+  project's previous CI run, on a commit that already held that comment, also
+  failed; this is the likely cause, though its log showed only the pending list
+  and not the sign-off's lines. The patch was
+  rebased on the cell as it stands, tests/test_faults.py now applies every
+  fault patch to a copy of the cells in pytest, and the Makefile prints the
+  pending list before the sign-off, so that a CI log ends with the sign-off's
+  own lines and verdict.
 - In the sign-off run the benches no_load, clock_late, bias_start and switch
   reached their operating point only through ngspice's transient fallback. The
   enable and bias nodes start from a state that the fallback settles, so their
