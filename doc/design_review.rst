@@ -73,7 +73,7 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
        integration with a 5 ns step in line_step, no_load, startup, vin_ramp and
        clock_late, which the converter needs to finish (design notes), makes a
        60 us regulation run take 5 to 11 CPU minutes and a 140 us no-load run
-       up to 32.
+       up to 42.
      - CI wall time and per-bench CPU time in the README.
    * - R9
      - Equal FSEL branches and a one-shot timed by bias current give a Vp ratio
