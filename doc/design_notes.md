@@ -237,7 +237,7 @@ changed.
     56.3 us; `trtol=1` ran the 5 mA deck through and stopped the 50 mA deck at
     43.4 us. Both cost 1.5 to 2 times the CPU time.
   - Gear with `reltol=1e-4` and `itl4=100` still stopped the 50 mA deck at
-    21.4 us; gear with the default reltol stopped it at 15.2 us.
+    21.4 us; gear with the default reltol and `itl4=100` stopped it at 15.2 us.
   - Backward Euler (`maxord=1`) took about 2800 points a microsecond instead of
     1100, four times the CPU time, which the CI cannot carry for every run, and
     was not run to the end.
@@ -302,7 +302,12 @@ state. In no_load the output climbs after the soft-start and holds near the OV
 trip (1.25 to 1.26 V) for the rest of the run. In startup the output starts at
 -0.25 V, because the 50 mA sink is on from the start and the Schottky carries it
 before enable. The first 10 us after enable rise faster than ss, because the
-amplifier has no control while fb is below its input range.
+amplifier has no control while fb is below its input range. In the startup run
+at tt of the 2026-12-23 sign-off run (fb, lx and gp read back from its output)
+fb jumps to about 0.4 V by 15 us, rests there until about 25 us, follows ss to
+1.2 V near 72 us and peaks at 1.237 V, just over the band's top of 1.236 V,
+before it settles (96.8 us printed); lx and gp switch from about 8 us on. vc
+against the ramp and the coil current were not saved in that run.
 
 ## Crossings
 
