@@ -3,7 +3,7 @@ CONFIG ?= signoff/katydid_buck.toml
 BENCH ?= regulation
 CORNER ?= tt
 
-.PHONY: setup sim signoff test pytest crossings pending
+.PHONY: setup sim signoff test pytest crossings pending robustness startup-cases
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,3 +33,20 @@ pending:
 # block benches at the crossings of the specification's ranges, outside CI
 crossings: setup
 	signoff run benches/crossings.toml
+
+# converter start-up cases too long for CI, outside CI
+startup-cases: setup
+	signoff run benches/startup_cases.toml
+
+# every converter deck again with another first step, outside CI; BASE may name the
+# values.csv of a sign-off run of the same commit, which is then not repeated
+FIRST_STEP := $(shell sed -n 's/^first_step = "\(.*\)"/\1/p' $(CONFIG))
+CHANGED_STEP ?= 15n
+BASE ?= build/robustness/base/spec/values.csv
+robustness: setup
+	test -n "$(FIRST_STEP)"
+	test -f $(BASE) || signoff run $(CONFIG) --only spec --out build/robustness/base
+	-signoff run $(CONFIG) --only spec -D first_step=$(CHANGED_STEP) --out build/robustness/changed
+	$(PYTHON) -m katydid.robustness $(CONFIG) $(BASE) build/robustness/changed/spec/values.csv \
+	  --base-step $(FIRST_STEP) --changed-step $(CHANGED_STEP) > build/robustness/robustness.md
+	mv build/robustness/robustness.md doc/robustness.md

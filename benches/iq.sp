@@ -2,8 +2,9 @@ iq
 .include $ROOT/benches/board.inc
 .include $ROOT/cells/katydid_buck.spice
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/simulator.inc
 .param fsel=0
-.param tclk={1u/(1 + fsel)} iset=5m
+.param tclk={1u/(1 + fsel)} iset=5m vset={vdd}
 .include $ROOT/benches/preset.inc
 
 vin vin 0 {vdd}
@@ -13,10 +14,13 @@ iload fb 0 5m
 
 * avin feeds every block but the driver and switch, so its mean is the
 * controller current with gate charge aside
-.save v(fb) i(vavin)
+.save v(fb) v(pvin) v(lx) v(xdut.gp) i(vavin)
 .control
-tran 5n 40u 0 1n
-meas tran iavin avg i(vavin) from=20u to=40u
+set wr_singlescale
+set wr_vecnames
+tran $converter_step 40u
+wrdata iq.dat v(fb) v(pvin) v(lx) v(xdut.gp)
+meas tran iavin avg i(vavin) from=30u to=40u
 let controller_ma = 1e3*iavin
 echo "controller_ma = $&controller_ma mA"
 .endc

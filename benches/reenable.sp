@@ -2,20 +2,21 @@ reenable
 .include $ROOT/benches/board.inc
 .include $ROOT/cells/katydid_buck.spice
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/simulator.inc
 .param fsel=0
-.param tclk=1u iset=0
+.param tclk=1u iset=0 vset={vdd}
 .include $ROOT/benches/preset.inc
 
 * EN low for 20 us while the unloaded capacitor holds 1.2 V
 vin vin 0 {vdd}
-ven en_src 0 pwl(0 {vdd} 10u {vdd} 10.005u 0 30u 0 30.005u {vdd})
+ven en_src 0 pwl(0 {vdd} 3u {vdd} 3.005u 0 23u 0 23.005u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 
 .save v(fb) v(pvin) v(lx) v(xdut.gp)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 100u 0 1n
+tran $converter_step 130u
 wrdata reenable.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

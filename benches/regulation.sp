@@ -2,8 +2,9 @@ regulation
 .include $ROOT/benches/board.inc
 .include $ROOT/cells/katydid_buck.spice
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/simulator.inc
 .param fsel=0 iload=5m
-.param tclk={1u/(1 + fsel)} iset={iload}
+.param tclk={1u/(1 + fsel)} iset={iload} vset={vdd}
 .include $ROOT/benches/preset.inc
 
 vin vin 0 {vdd}
@@ -15,7 +16,7 @@ iload fb 0 {iload}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 60u 0 1n
+tran $converter_step 40u
 wrdata regulation.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

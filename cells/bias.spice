@@ -149,4 +149,90 @@ xna6 s2 settled vss vss sg13_hv_nmos w=3u l=0.5u                   $ series stac
 xen1 enable nand avin avin sg13_hv_pmos w=4u l=0.5u $ drives three gate loads
 xen2 enable nand vss vss sg13_hv_nmos w=2u l=0.5u                  $ half of xen1 for equal edges
 
+* WIRE LOADS
+cwire_enb enb vss 12f $ 80 um of metal 2
+cwire_on on vss 9f $ 60 um of metal 2
+
+cwire_nbias nbias vss 15f $ 100 um of metal 2
+cwire_pd pd vss 6f $ 40 um of metal 1
+cwire_rs rs vss 2f $ 10 um of metal 1
+cwire_kick kick vss 2f $ 15 um of metal 1
+
+cwire_atail atail vss 2f $ 10 um of metal 1
+cwire_amid amid vss 2f $ 15 um of metal 1
+cwire_gate gate vss 3f $ 20 um of metal 1
+cwire_force force vss 3f $ 20 um of metal 1
+cwire_pr pr vss 2f $ 15 um of metal 1
+cwire_nr nr vss 6f $ 40 um of metal 1
+
+cwire_r1 r1 vss 1f $ 5 um of metal 1
+cwire_r2 r2 vss 1f $ 5 um of metal 1
+cwire_r3 r3 vss 1f $ 5 um of metal 1
+cwire_r4 r4 vss 1f $ 5 um of metal 1
+cwire_r5 r5 vss 1f $ 5 um of metal 1
+cwire_r6 r6 vss 1f $ 5 um of metal 1
+cwire_r7 r7 vss 1f $ 5 um of metal 1
+cwire_r8 r8 vss 1f $ 5 um of metal 1
+cwire_r9 r9 vss 1f $ 5 um of metal 1
+cwire_r10 r10 vss 1f $ 5 um of metal 1
+cwire_r11 r11 vss 1f $ 5 um of metal 1
+cwire_r12 r12 vss 1f $ 5 um of metal 1
+cwire_r13 r13 vss 1f $ 5 um of metal 1
+cwire_r14 r14 vss 1f $ 5 um of metal 1
+cwire_r15 r15 vss 1f $ 5 um of metal 1
+cwire_r16 r16 vss 1f $ 5 um of metal 1
+
+cwire_d1 d1 vss 1f $ 5 um of metal 1
+cwire_d2 d2 vss 1f $ 5 um of metal 1
+cwire_d3 d3 vss 1f $ 5 um of metal 1
+cwire_d4 d4 vss 1f $ 5 um of metal 1
+cwire_d5 d5 vss 1f $ 5 um of metal 1
+cwire_d6 d6 vss 1f $ 5 um of metal 1
+cwire_d7 d7 vss 1f $ 5 um of metal 1
+cwire_d8 d8 vss 1f $ 5 um of metal 1
+cwire_d9 d9 vss 1f $ 5 um of metal 1
+cwire_d10 d10 vss 1f $ 5 um of metal 1
+cwire_d11 d11 vss 1f $ 5 um of metal 1
+cwire_d12 d12 vss 1f $ 5 um of metal 1
+cwire_d13 d13 vss 1f $ 5 um of metal 1
+cwire_d14 d14 vss 1f $ 5 um of metal 1
+cwire_d15 d15 vss 1f $ 5 um of metal 1
+cwire_d16 d16 vss 1f $ 5 um of metal 1
+cwire_d17 d17 vss 1f $ 5 um of metal 1
+cwire_d18 d18 vss 2f $ 15 um of metal 1
+cwire_d19 d19 vss 1f $ 5 um of metal 1
+cwire_tap tap vss 3f $ 20 um of metal 1
+cwire_t1 t1 vss 1f $ 5 um of metal 1
+cwire_t2 t2 vss 1f $ 5 um of metal 1
+cwire_t3 t3 vss 1f $ 5 um of metal 1
+cwire_t4 t4 vss 1f $ 5 um of metal 1
+cwire_t5 t5 vss 1f $ 5 um of metal 1
+cwire_t6 t6 vss 1f $ 5 um of metal 1
+cwire_t7 t7 vss 1f $ 5 um of metal 1
+cwire_t8 t8 vss 1f $ 5 um of metal 1
+cwire_t9 t9 vss 1f $ 5 um of metal 1
+cwire_t10 t10 vss 1f $ 5 um of metal 1
+cwire_t11 t11 vss 1f $ 5 um of metal 1
+cwire_t12 t12 vss 1f $ 5 um of metal 1
+cwire_t13 t13 vss 1f $ 5 um of metal 1
+cwire_t14 t14 vss 1f $ 5 um of metal 1
+cwire_t15 t15 vss 1f $ 5 um of metal 1
+
+cwire_utail utail vss 2f $ 10 um of metal 1
+cwire_umid umid vss 2f $ 15 um of metal 1
+cwire_uout uout vss 2f $ 15 um of metal 1
+cwire_ulow ulow vss 2f $ 15 um of metal 1
+cwire_supply_ok supply_ok vss 9f $ 60 um of metal 2
+
+cwire_gsense gsense vss 2f $ 15 um of metal 1
+cwire_gnot gnot vss 3f $ 20 um of metal 1
+cwire_good good vss 2f $ 10 um of metal 1
+cwire_delay delay vss 3f $ 20 um of metal 1
+cwire_delayb delayb vss 2f $ 10 um of metal 1
+cwire_settled settled vss 2f $ 15 um of metal 1
+
+cwire_nand nand vss 2f $ 15 um of metal 1
+cwire_s1 s1 vss 1f $ 5 um of metal 1
+cwire_s2 s2 vss 1f $ 5 um of metal 1
+
 .ends bias

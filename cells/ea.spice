@@ -27,4 +27,11 @@ xcc zc out cap_cmim w=45u l=45u $ 3 pF Miller
 xrtop avin tap vss rhigh w=0.5u l=300u b=0 $ 0.82 M, only the ratio matters
 xrbot tap vss vss rhigh w=0.5u l=90u b=0 $ 0.25 M, tap near 0.23 avin
 xmclamp vss tap out out sg13_hv_pmos w=20u l=0.5u ng=4 $ sinks the load current above the clamp
+
+* WIRE LOADS
+cwire_tail tail vss 9f $ 60 um of metal 2
+cwire_left left vss 9f $ 60 um of metal 2
+cwire_right right vss 6f $ 40 um of metal 1
+cwire_zc zc vss 2f $ 10 um of metal 1
+cwire_tap tap vss 3f $ 20 um of metal 1
 .ends ea

@@ -24,4 +24,23 @@ cwire_ramp ramp vss 40f
 cwire_gp gp vss 200f
 cwire_lx lx vss 300f
 cwire_fb fb vss 150f
+
+cwire_vref vref vss 40f $ 300 um of metal 2
+cwire_en en vss 15f $ 100 um of metal 2
+cwire_clk clk vss 20f $ 150 um of metal 2
+cwire_fsel fsel vss 20f $ 150 um of metal 2
+
+cwire_enable enable vss 40f $ 300 um of metal 2
+cwire_ib_ea ib_ea vss 20f $ 150 um of metal 2
+cwire_ib_ramp ib_ramp vss 25f $ 200 um of metal 2
+cwire_ib_pwm ib_pwm vss 25f $ 200 um of metal 2
+cwire_ib_ov ib_ov vss 20f $ 150 um of metal 2
+cwire_ib_uv ib_uv vss 20f $ 150 um of metal 2
+cwire_iref_ss iref_ss vss 15f $ 100 um of metal 2
+cwire_iref_uv iref_uv vss 20f $ 150 um of metal 2
+
+cwire_ss ss vss 15f $ 100 um of metal 2
+cwire_inn inn vss 8f $ 50 um of metal 2
+cwire_comp comp vss 8f $ 50 um of metal 2
+cwire_pwm pwm vss 25f $ 200 um of metal 2
 .ends katydid_buck

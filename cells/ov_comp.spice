@@ -24,4 +24,12 @@ xn3 out2 nb vss vss sg13_hv_nmos w=1.6u l=4u $ 2 uA sink
 xn5 vc out2 sink vss sg13_hv_nmos w=4u l=0.5u $ switch
 xn6 sink nb vss vss sg13_hv_nmos w=24u l=4u $ 30 uA, 12 times the reference
 
+* WIRE LOADS
+cwire_nb nb vss 5f $ 30 um of metal 1
+cwire_tail tail vss 8f $ 50 um of metal 1
+cwire_mid mid vss 3f $ 20 um of metal 1
+cwire_out1 out1 vss 3f $ 20 um of metal 1
+cwire_out2 out2 vss 2f $ 15 um of metal 1
+cwire_sink sink vss 2f $ 10 um of metal 1
+
 .ends ov_comp

@@ -19,6 +19,14 @@ xgain stage2 side_n vss vss sg13_hv_nmos w=4u l=1u ng=1            $ same densit
 xbuf1 avin vss stage2 b1 pwm_comp_inv wn=1u wp=2u
 xbuf2 avin vss b1 b2 pwm_comp_inv wn=2u wp=4u
 xbuf3 avin vss b2 out pwm_comp_inv wn=4u wp=8u
+
+* WIRE LOADS
+cwire_tail tail vss 3f $ 20 um of metal 1
+cwire_side_p side_p vss 2f $ 15 um of metal 1
+cwire_side_n side_n vss 2f $ 15 um of metal 1
+cwire_stage2 stage2 vss 2f $ 15 um of metal 1
+cwire_b1 b1 vss 2f $ 10 um of metal 1
+cwire_b2 b2 vss 2f $ 15 um of metal 1
 .ends pwm_comp
 
 .subckt pwm_comp_inv avin vss in out wn=1u wp=2u

@@ -36,6 +36,23 @@ xgate_n1 reset_n clk_d stack1 vss sg13_hv_nmos w=3u l=0.45u        $ three in se
 xgate_n2 stack1 delay_d stack2 vss sg13_hv_nmos w=3u l=0.45u       $ series stack
 xgate_n3 stack2 en vss vss sg13_hv_nmos w=3u l=0.45u               $ series stack
 xreset_drv avin vss reset_n reset ramp_inv wn=8u wp=16u
+
+* WIRE LOADS
+cwire_pbias pbias vss 8f $ 50 um of metal 2
+cwire_fast fast vss 2f $ 10 um of metal 1
+cwire_top top vss 6f $ 40 um of metal 2
+cwire_fsel_n fsel_n vss 3f $ 20 um of metal 1
+cwire_reset reset vss 9f $ 60 um of metal 2
+
+cwire_clk_n clk_n vss 6f $ 40 um of metal 1
+cwire_clk_d clk_d vss 6f $ 40 um of metal 1
+* The wire adds under 1% to xdelay_cap, which sets the one-shot width.
+cwire_delay delay vss 5f $ 30 um of metal 1
+cwire_delay_n delay_n vss 5f $ 30 um of metal 1
+cwire_delay_d delay_d vss 6f $ 40 um of metal 1
+cwire_reset_n reset_n vss 5f $ 30 um of metal 1
+cwire_stack1 stack1 vss 1f $ 5 um of metal 1
+cwire_stack2 stack2 vss 1f $ 5 um of metal 1
 .ends ramp
 
 .subckt ramp_inv avin vss in out wn=1u wp=2u

@@ -15,4 +15,8 @@ xc2 comp inn cap_cmim w=18u l=18u $ 0.49 pF, 490 kHz pole
 
 * ISOLATION
 xriso comp vc 0 rppd w=0.5u l=195u b=0 $ 100k
+
+* WIRE LOADS
+cwire_mid3 mid3 0 3f $ 20 um of metal 2
+cwire_mid2 mid2 0 6f $ 40 um of metal 2
 .ends type3

@@ -30,4 +30,15 @@ xn3 out2 nb vss vss sg13_hv_nmos w=1.6u l=4u $ 2 uA sink
 xpp source ibias avin avin sg13_hv_pmos w=1u l=4u $ 2.5 uA, bounded
 xps vc out2 source avin sg13_hv_pmos w=2u l=0.5u $ switch
 
+* WIRE LOADS
+cwire_nb nb vss 5f $ 30 um of metal 1
+cwire_tail tail vss 5f $ 30 um of metal 1
+cwire_shifta shifta vss 3f $ 20 um of metal 1
+cwire_top top vss 3f $ 20 um of metal 1
+cwire_shiftb shiftb vss 2f $ 10 um of metal 1
+cwire_mid mid vss 2f $ 15 um of metal 1
+cwire_out1 out1 vss 2f $ 15 um of metal 1
+cwire_out2 out2 vss 2f $ 15 um of metal 1
+cwire_source source vss 1f $ 5 um of metal 1
+
 .ends uv_comp

@@ -107,3 +107,108 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
        matched to the reference resistor.
      - uv_trip_offset, own row at every corner. Load steps at both temperature
        extremes with the two offsets opposed are not built yet.
+   * - R11
+     - The ramp's pedestal resistor carries the VIN-fed charging current, so the
+       valley follows VIN (0.39 to 0.55 V over 3.0 to 3.6 V). A 100 mV rise of
+       VIN at 1 MHz and 5 mA shortens the on-time by about 22%, which leaves
+       line rejection near 26 to 27 dB.
+     - breaks the margin of line_rejection and the stretch row
+     - Pedestal from a VIN-independent VREF/R current, so only the slope
+       follows VIN. Not built yet.
+     - line_step at every corner with 25% margin, and the model's
+       line_rejection, in the step that closes the corners.
+   * - R12
+     - The preset state was set from the typical ramp. At fast_hot the duty
+       started near zero and at slow_cold FB was still falling at the end of the
+       run, so the figures read settling from the preset.
+     - rows judged on the wrong quantity
+     - Each deck that starts regulating first measures its own corner's ramp
+       valley and height in a 2.25 us run and restarts from a vc that gives the
+       expected duty on that ramp. A window that must be steady fails when FB
+       moves by more than 1 mV across it.
+     - drift_mv printed by regulation, load_step, line_step, iq and
+       efficiency, which fail above 1 mV. The pytest cases of a drifting and a
+       steady window.
+   * - R13
+     - The soft-start capacitor is grounded while disabled. EN low for 1 us
+       under 50 mA restarts ss from 0 V while the load drains the output, a dip
+       of about 25% for about 75 us.
+     - the core supply dips on an enable glitch
+     - ss held at FB while disabled. Not built yet.
+     - Own row reenable_load, in the step that closes the corners.
+   * - R14
+     - ngspice's step control does not resolve a logic chain that switches
+       within one step, and runs stopped with 'timestep too small'. No setting
+       finished every case, and a pending row for a stop was not stable between
+       machines.
+     - misses the CI aim, and leaves rows without figures
+     - One set of settings for every converter deck (benches/simulator.inc,
+       backward Euler), chosen as the one setting under which no converter run
+       has stopped, and a rerun of every converter deck with a changed first
+       step.
+     - ``make robustness`` and doc/robustness.md. CI time in the README.
+   * - R15
+     - Estimated wire loads sat on five long nets only, while the logic and
+       bias nets inside the blocks carried only their device capacitance.
+     - figures optimistic by a few ns of delay
+     - An estimated wire load on every net of every cell and of the top level,
+       with its length and layer beside it.
+     - shortest_pulse_ns, printed by regulation at both clocks.
+   * - R16
+     - At fast_hot and 5 mA the DCM pole and the integrator take about 178
+       degrees, so the landed network leaves 33.5 to 38.9 degrees, and
+       slow_cold's CCM crossover is 114 kHz.
+     - breaks loop_phase_margin and risks loop_crossover
+     - First zero near 1.5 to 2 kHz, second near 23 to 35 kHz, rhigh for the
+       large resistors. Not built yet.
+     - The loop table in the design notes, then the model rows, in the steps
+       that close the corners and build the model.
+   * - R17
+     - The project's own start-up rows made up 4,650 of 7,850 simulated
+       microseconds a CI run, and the 1 ms VIN ramp ran last.
+     - misses the CI aim
+     - The VIN ramp takes 300 us and runs outside CI (``make startup-cases``),
+       the late clock starts 100 us after EN, and the re-enable restarts 20 us
+       after EN falls.
+     - The run table, CI time and CPU total in the README.
+   * - R18
+     - Once a cell has its layout key, a fault patched into its schematic
+       changes nothing, and the fault check fails.
+     - planted faults stop being caught after the layout
+     - ov_equal_pair moves into the layout script of ov_comp. Not built yet.
+     - The fault runs of both configurations, in the step that draws the core.
+   * - R19
+     - Holding ss at FB while disabled, with 50 mA on FB before enable, starts
+       ss at -0.25 to -0.49 V and adds 17 to 34 us to start-up at slow_cold.
+     - breaks startup_settle at slow_cold
+     - ss held at FB only while FB is above about one NMOS threshold. Not built
+       yet.
+     - startup_settle at every corner and reenable_load, in the step that
+       closes the corners.
+   * - R20
+     - With ov_equal_pair in the layout, the circuits hold one planted fault.
+     - a required fault missing
+     - A second circuit fault on the bias block's start-up branch. Not built yet.
+     - The fault runs, in the step that draws the core.
+   * - R21
+     - A first zero at 1.5 to 2 kHz makes the integrator 4 to 5 times slower,
+       and the output settles within 1 mV some 200 to 270 us after the load
+       step.
+     - breaks the CI budget, or leaves load_step_recovery undecided
+     - The loop table gives the slow time constant and the run length it
+       implies before type3 is re-sized. Not built yet.
+     - load_step_recovery at every corner, and the run table in the README.
+   * - R22
+     - Backward Euler costs 0.1 to 0.3 CPU minutes a simulated microsecond, so
+       the locked rows' runs can reach CI's time limit.
+     - misses the CI aim and risks CI's limit
+     - Every converter run cut to what its row needs, the simulated
+       microseconds counted a bench, and the VIN ramp taken out of CI.
+     - CI time and CPU total in the README, ci_time in signoff/pending while
+       over 30 minutes.
+   * - R23
+     - The stops move with small changes, so a clean pass on today's cells says
+       nothing about later cells.
+     - rows left without figures after later changes
+     - Every later step reruns ``make robustness`` on what it changed.
+     - doc/robustness.md, with the date of its run.

@@ -20,6 +20,11 @@ OUT = "v(fb)"
 SWITCH = ["v(pvin)", "v(lx)", "v(xdut.gp)"]
 UV_GATE = "v(xdut.xuv.out2)"
 
+# a steady window may move by 1 mV at most, its means taken over 2 us, which is
+# a whole number of periods at 1 and 2 MHz
+DRIFT_LIMIT = 1e-3
+SPAN = 2e-6
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -42,19 +47,36 @@ def switch_stress(data):
     }
 
 
+def steady_before(data, start, stop):
+    """Drift of the output across a window that must be steady, in mV."""
+    change = waveform.steady(data["time"], data[OUT], start, stop, SPAN, DRIFT_LIMIT)
+    return {"drift_mv": (1e3 * change, "mV")}
+
+
 # BENCHES
 
 def regulation(data, args):
-    time, vout = waveform.window(data["time"], data[OUT], args.t_end - args.window, args.t_end)
+    start = args.t_end - args.window
+    drift = steady_before(data, start, args.t_end)
+    time, vout = waveform.window(data["time"], data[OUT], start, args.t_end)
     error = waveform.worst_deviation([vout.min(), vout.max()], VOUT)
+    threshold = 0.5 * float(np.mean(data["v(pvin)"]))
+    pulse = waveform.shortest_low_pulse(data["time"], data["v(xdut.gp)"], threshold, start, args.t_end)
     return {
         "error_pct": (100 * abs(error) / VOUT, "%"),
         "vout_mean_v": (waveform.mean(time, vout), "V"),
         "ripple_mv": (1e3 * (vout.max() - vout.min()), "mV"),
+        "shortest_pulse_ns": (1e9 * pulse, "ns"),
+        **drift,
     }
 
 
+def steady(data, args):
+    return steady_before(data, args.t_end - args.window, args.t_end)
+
+
 def load_step(data, args):
+    drift = steady_before(data, args.step - args.window, args.step)
     undershoot, recovery = waveform.step_response(
         data["time"], data[OUT], args.step, -1, args.window)
     time, supply, gate = data["time"], data["v(pvin)"], data[UV_GATE]
@@ -64,6 +86,7 @@ def load_step(data, args):
     figures = {
         "uv_push_us": (1e6 * push_time, "us"),
         "undershoot_mv": (1e3 * undershoot, "mV"),
+        **drift,
     }
     if recovery is None:
         print("load_step: the output never returns to its level before the step, "
@@ -75,6 +98,7 @@ def load_step(data, args):
 
 
 def line_step(data, args):
+    drift = steady_before(data, args.step - args.window, args.step)
     time, vout = data["time"], data[OUT]
     t_before, v_before = waveform.window(time, vout, args.step - args.window, args.step)
     level = waveform.mean(t_before, v_before)
@@ -83,6 +107,7 @@ def line_step(data, args):
     return {
         "deviation_mv": (1e3 * abs(deviation), "mV"),
         "deviation_signed_mv": (1e3 * deviation, "mV"),
+        **drift,
     }
 
 
@@ -100,6 +125,8 @@ EXTRA = {"load_step": [UV_GATE]}
 
 BENCHES = {
     "regulation": regulation,
+    "iq": steady,
+    "efficiency": steady,
     "load_step": load_step,
     "line_step": line_step,
     "no_load": peak,

@@ -69,6 +69,50 @@ def mean(time, value):
     return _trapezoid(value, time) / span
 
 
+# STEADY WINDOWS
+
+def drift(time, value, start, stop, span):
+    """Change of the mean across a window, from its first span to its last.
+
+    Each mean covers span seconds, a whole number of switching periods, so that the
+    ripple cancels. The difference is scaled to the whole window, so that a linear
+    drift reads the same whatever the span.
+    """
+    if not 0 < 2 * span <= stop - start:
+        raise MeasurementError(f"a window of {(stop - start):.4g} s cannot hold two spans of {span:.4g} s")
+    first = mean(*window(time, value, start, start + span))
+    last = mean(*window(time, value, stop - span, stop))
+    return float((last - first) * (stop - start) / (stop - start - span))
+
+
+def steady(time, value, start, stop, span, limit):
+    """The drift across a window that must be steady, refused above limit."""
+    change = drift(time, value, start, stop, span)
+    if abs(change) > limit:
+        raise MeasurementError(
+            f"drifts by {change * 1e3:.3g} mV between {start * 1e6:.4g} and {stop * 1e6:.4g} us, "
+            f"{limit * 1e3:.3g} mV allowed")
+    return change
+
+
+# PULSES
+
+def shortest_low_pulse(time, value, threshold, start, stop):
+    """Shortest whole interval inside the window where value lies below threshold."""
+    t_run, v_run = window(time, value, start, stop)
+    low = v_run < threshold
+    edges = np.nonzero(np.diff(low.astype(int)))[0]
+    crossings = []
+    for index in edges:
+        v0, v1 = v_run[index], v_run[index + 1]
+        fraction = (threshold - v0) / (v1 - v0)
+        crossings.append((t_run[index] + fraction * (t_run[index + 1] - t_run[index]), bool(low[index + 1])))
+    widths = [t1 - t0 for (t0, falling), (t1, _) in zip(crossings, crossings[1:]) if falling]
+    if not widths:
+        raise MeasurementError(f"no whole pulse below {threshold:.4g} between {start:.4g} and {stop:.4g} s")
+    return float(min(widths))
+
+
 # WORST CASES
 
 def worst_deviation(values, target):

@@ -71,6 +71,37 @@ def test_regulation_error_includes_ripple(tmp_path, capsys):
     assert code == 0
     assert figures["error_pct"] == pytest.approx(100 * 0.014 / 1.2, rel=0.01)
     assert figures["ripple_mv"] == pytest.approx(8, rel=0.01)
+    assert figures["shortest_pulse_ns"] == pytest.approx(500, rel=0.01)
+    assert abs(figures["drift_mv"]) < 0.05
+
+
+def settling_output(time, drift_v):
+    """1.2 V with 1 MHz ripple, moving by drift_v across the last 10 us of 40 us."""
+    return 1.2 + 0.0015 * np.sin(2 * np.pi * 1e6 * time) + drift_v * (time - 30e-6) / 10e-6
+
+
+def test_regulation_in_a_steady_window(tmp_path, capsys):
+    time = np.linspace(0, 40e-6, 40001)
+    converter_run(tmp_path, "regulation", settling_output(time, 0.5e-3), time)
+    code, figures = run(capsys, ["regulation", "--dir", str(tmp_path), "--t-end", "40u", "--window", "10u"])
+    assert code == 0
+    assert figures["drift_mv"] == pytest.approx(0.5, abs=0.05)
+
+
+@pytest.mark.parametrize("drift_v", [1.5e-3, -1.5e-3])
+def test_regulation_in_a_drifting_window_fails(tmp_path, capsys, drift_v):
+    time = np.linspace(0, 40e-6, 40001)
+    converter_run(tmp_path, "regulation", settling_output(time, drift_v), time)
+    code, figures = run(capsys, ["regulation", "--dir", str(tmp_path), "--t-end", "40u", "--window", "10u"])
+    assert code == 1 and not figures
+
+
+def test_load_step_after_a_drifting_window_fails(tmp_path, capsys):
+    time = np.linspace(0, 200e-6, 40001)
+    vout = dip(time, 100e-6, 0.030, 5e-6, 0.006) + np.where(time < 100e-6, 2e-3 * (time - 90e-6) / 10e-6, 0.0)
+    converter_run(tmp_path, "load_step", vout, time, uv_gate(time, 100.5e-6, 103.5e-6))
+    code, figures = run(capsys, STEP_ARGS + ["--dir", str(tmp_path)])
+    assert code == 1 and not figures
 
 
 def test_missing_run_fails(tmp_path, capsys):

@@ -74,6 +74,63 @@ def test_worst_of_nothing_fails():
         waveform.worst_deviation([], 1.2)
 
 
+# STEADY WINDOWS
+
+def ripple(time, drift_v, phase=0.0):
+    """1.2 V with 3 mV of 1 MHz ripple and a linear drift across 0 to 10 us."""
+    return 1.2 + 1.5e-3 * np.sin(2 * math.pi * 1e6 * time + phase) + drift_v * time / 10e-6
+
+
+@pytest.mark.parametrize("drift_v", [0.4e-3, -1.6e-3, 1.6e-3])
+@pytest.mark.parametrize("phase", [0.0, 1.0])
+def test_drift_reads_a_linear_change_through_ripple(drift_v, phase):
+    time = np.sort(np.random.default_rng(3).uniform(0, 10e-6, 20000))
+    change = waveform.drift(time, ripple(time, drift_v, phase), 0.0, 10e-6, 2e-6)
+    assert change == pytest.approx(drift_v, abs=0.03e-3)
+
+
+def test_steady_window_passes():
+    time = np.linspace(0, 10e-6, 10001)
+    assert waveform.steady(time, ripple(time, 0.4e-3), 0.0, 10e-6, 2e-6, 1e-3) == pytest.approx(0.4e-3, abs=0.03e-3)
+
+
+@pytest.mark.parametrize("drift_v", [1.3e-3, -1.3e-3])
+def test_drifting_window_fails(drift_v):
+    time = np.linspace(0, 10e-6, 10001)
+    with pytest.raises(MeasurementError, match="drifts"):
+        waveform.steady(time, ripple(time, drift_v), 0.0, 10e-6, 2e-6, 1e-3)
+
+
+def test_window_too_short_for_two_spans_fails():
+    time = np.linspace(0, 10e-6, 10001)
+    with pytest.raises(MeasurementError):
+        waveform.drift(time, ripple(time, 0.0), 0.0, 3e-6, 2e-6)
+
+
+# PULSES
+
+@pytest.mark.parametrize("widths", [[60e-9, 200e-9], [200e-9, 60e-9]])
+def test_shortest_low_pulse(widths):
+    time = np.linspace(0, 2e-6, 20001)
+    gate = np.full_like(time, 3.3)
+    for start, width in zip([0.2e-6, 1.2e-6], widths):
+        gate[(time >= start) & (time < start + width)] = 0.0
+    assert waveform.shortest_low_pulse(time, gate, 1.65, 0.0, 2e-6) == pytest.approx(60e-9, abs=0.5e-9)
+
+
+def test_pulse_cut_by_the_window_is_not_counted():
+    time = np.linspace(0, 2e-6, 20001)
+    gate = np.where((time >= 0.2e-6) & (time < 0.5e-6), 0.0, 3.3)
+    gate[time >= 1.95e-6] = 0.0
+    assert waveform.shortest_low_pulse(time, gate, 1.65, 0.0, 2e-6) == pytest.approx(300e-9, abs=0.5e-9)
+
+
+def test_no_pulse_fails():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(MeasurementError, match="no whole pulse"):
+        waveform.shortest_low_pulse(time, np.full_like(time, 3.3), 1.65, 0.0, 2e-6)
+
+
 # STEP RESPONSE
 
 def test_load_step_undershoot_and_recovery():
