@@ -14,7 +14,7 @@ vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 .control
 set wr_singlescale
 set wr_vecnames
-tran $converter_step 115u
+tran $converter_step 125u
 wrdata no_load.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

@@ -168,8 +168,8 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
        microseconds a CI run, and the 1 ms VIN ramp ran last.
      - misses the CI aim
      - The VIN ramp takes 300 us and runs outside CI (``make startup-cases``),
-       the late clock starts 100 us after EN, and the re-enable restarts 20 us
-       after EN falls.
+       the late clock starts 100 us after EN, and the re-enable run ends
+       107 us after EN returns, once ss has met fb at every corner.
      - The run table, CI time and CPU total in the README.
    * - R18
      - Once a cell has its layout key, a fault patched into its schematic

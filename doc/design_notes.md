@@ -255,10 +255,9 @@ changed.
   50 mA line step (during the 1 us edge of VIN) the last accepted points are
   smooth: the comparator has just begun to move (its side node from 1.53 to
   1.13 V over 15 ns) and nothing else changes fast. The logic nodes inside
-  pwm_comp, driver and ramp carry only their gate and junction capacitance; the
-  estimated wire loads sit on the long nets alone. Whether a physical wire load
-  on each short logic net (a few fF) slows the chain enough to be resolved is
-  the next thing to try.
+  pwm_comp, driver and ramp carried only their gate and junction capacitance,
+  because the estimated wire loads then sat on the long nets alone. Every net now
+  carries its wire load (below), and backward Euler runs every deck through.
 - The whole sign-off run of 2026-12-23 (schematic) with the per-deck choice:
   the trapezoidal decks gave the same figures as before to the printed digit,
   and of the 21 runs under gear two stopped, line_step at tt, 50 mA, at 21.4 us
@@ -282,10 +281,87 @@ changed.
   reached their operating point only through ngspice's transient fallback. The
   enable and bias nodes start from a state that the fallback settles, so their
   first microseconds deserve a look before a figure there is trusted.
-- The converter runs were shortened to save CPU time: regulation runs 60 us
-  from the preset state with a 20 us window, and the load and line steps come
-  20 us after the preset with 50 and 40 us after the step. The start-up benches
-  keep the time that their rows need.
+- **One setting for every converter deck.** Every converter deck now includes
+  benches/simulator.inc, which holds backward Euler (`method=gear maxord=1`) and
+  nothing else, and takes the first step of tran from the configuration's
+  first_step (20 ns, which is also the largest step). The per-deck choice of
+  trapezoidal and gear integration, and the 1 and 5 ns step limits, are gone.
+  Backward Euler is the one setting under which no converter run had stopped in
+  the trials above and in the tool notes. Its first-order error estimate cuts the
+  step at every switching event, which costs CPU time but leaves no undamped
+  mode for the logic nodes to ring in. The hand runs of the decks at their new
+  lengths (`signoff sim`, schematic, 2026-12-23) all finished: 12 regulation
+  runs, 2 load steps and 2 line steps at tt, no_load at 1 MHz, startup,
+  clock_late and reenable at the three corners, and iq and efficiency at tt.
+  They took 0.07 to 0.32 CPU minutes a simulated microsecond, the most for
+  regulation at slow_cold and 2 MHz and the least where the switch idles.
+- The cause in the circuit stays open. No attempt was made on the power stage
+  alone in this step, because a cure found there counts only once every
+  converter run holds it, which costs a whole sign-off run.
+
+### Preset state
+
+- **Preset from the typical ramp.** preset.inc set vc from a 1.0 V ramp on a
+  0.45 V valley at every corner, while the ramp's valley and height follow the
+  corner (Vp 0.71 V at slow_cold and 1.45 V at fast_hot, 2 MHz). The start's
+  duty was then off by up to a third, and the output settled from the preset for
+  the whole run, so the windows read that settling. Now each deck that starts
+  regulating first runs 2.25 us, measures the valley and peak of its own ramp
+  over the second microsecond, and restarts from a vc set on that ramp
+  (`alterparam` and `reset`). ss starts at 1.6 V, well above fb, because the
+  clamp holds it 0.39 V above fb at tt and the amplifier's soft-start input must
+  be off from the start.
+- **On-time offset.** With the ramp alone, the settled vc of the first regulation
+  runs (hand runs, schematic, 40 us) lay up to 13 mV below the start in
+  discontinuous conduction, and 29 to 53 mV below it at 2 MHz and 50 mA, where the
+  output rose by 8 to 14 mV and still drifted by 1.1 to 2.1 mV across the window.
+  Read as time on each corner's ramp, the offsets were about 5 ns in
+  discontinuous conduction and 17 ns at 2 MHz and 50 mA, and preset.inc now takes
+  them off. With that, the 2 MHz, 50 mA runs drift by 0.06, 0.19 and 0.49 mV at
+  tt, slow_cold and fast_hot across their window from 30 to 40 us.
+- **Drift check.** A window that must be steady (regulation, the level before a
+  load or line step, iq and efficiency) fails when the mean of fb over its last
+  2 us differs from that over its first 2 us by more than 1 mV, scaled to the
+  whole window. 2 us holds whole periods at both clocks, so the ripple cancels.
+- **Line step read too early.** In the first whole CI run with these presets
+  (2026-12-23, schematic), the line step at fast_hot, 2 MHz and 50 mA drifted
+  by 1.67 mV across its window from 20 to 30 us, and the run failed its row,
+  while the other five line steps drifted by 0.01 to 0.56 mV. The deck starts at
+  3.3 V at every corner, so its fast_hot start differs from the regulation
+  deck's at 3.6 V. With the step at 40 us that run still drifted by 0.85 mV
+  across its window from 30 to 40 us (hand run, `signoff sim`), with fb 6.5 mV
+  high 8 us into the run, so vc started about 25 mV high there. The step now
+  comes at 50 us, after a window from 40 to 50 us.
+
+### Run lengths
+
+Each converter run is cut to what its row needs. The start-up cases were read
+from the hand runs' waveforms at the three corners.
+
+| bench | run | why |
+|---|---|---|
+| regulation | 2.25 us preset, 40 us | window 30 to 40 us, where the start has settled to within 0.5 mV |
+| load_step | 2.25 us preset, 50 us | step at 30 us; the undershoot comes within 15 us, while uv_comp holds the output 15 to 20 mV low |
+| line_step | 2.25 us preset, 80 us | step at 50 us, window 40 to 50 us; the output's lowest point comes 20 to 25 us after the step |
+| no_load | 125 us | EN at 1 us; the peak comes at 87 to 93 us at 1 MHz and 102 to 107 us at 2 MHz, after which ov_comp holds vc down or the output decays |
+| startup | 140 us | EN at 1 us; the last exit from the band is at 116.8 us at slow_cold, and the output then falls steadily to 1.2 V |
+| iq, efficiency | 2.25 us preset, 40 us | window 30 to 40 us |
+| clock_late | 160 us | clock 100 us after EN; ss waits at its clamp, and the peak comes 31 to 42 us after the clock |
+| reenable | 2.25 us preset, 130 us | EN low from 3 to 23 us; ss meets fb 85 to 105 us into the run |
+| vin_ramp | 400 us, outside CI | VIN to the supply in 300 us; UVLO releases at 225 to 270 us and soft-start follows |
+
+The load step's recovery needs far more than 20 us after the step (it is
+undecided, and listed), and the loop re-size will set that run.
+
+### Wire loads
+
+- Every net of every cell now carries an estimated wire load, with its length
+  and layer beside it, and the top level carries one on every pin and bias line.
+  Most local nets get 1 to 3 fF, lines that cross a block 5 to 15 fF, and the
+  driver's stages 5 to 20 fF by their size. The block benches at tt moved by
+  under 2%, except the beta multiplier's start, 0.027 to 0.031 us (bias_start,
+  schematic, hand runs of `signoff sim`), mostly from 15 fF on nbias and 12 fF
+  on enb. The one-shot's reset pulse grew from 25.5 to 25.9 ns.
 
 ## Waveforms looked at
 
