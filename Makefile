@@ -38,15 +38,22 @@ crossings: setup
 startup-cases: setup
 	signoff run benches/startup_cases.toml
 
-# every converter deck again with another first step, outside CI; BASE may name the
-# values.csv of a sign-off run of the same commit, which is then not repeated
+# every converter deck again with another first step, outside CI; BASE and
+# START_BASE may name the values.csv of a sign-off run and of startup-cases of the
+# same commit, which are then not repeated
 FIRST_STEP := $(shell sed -n 's/^first_step = "\(.*\)"/\1/p' $(CONFIG))
+STARTUP_CONFIG = benches/startup_cases.toml
 CHANGED_STEP ?= 15n
 BASE ?= build/robustness/base/spec/values.csv
+START_BASE ?= build/robustness/startup_base/spec/values.csv
 robustness: setup
 	test -n "$(FIRST_STEP)"
 	test -f $(BASE) || signoff run $(CONFIG) --only spec --out build/robustness/base
+	test -f $(START_BASE) || signoff run $(STARTUP_CONFIG) --out build/robustness/startup_base
 	-signoff run $(CONFIG) --only spec -D first_step=$(CHANGED_STEP) --out build/robustness/changed
-	$(PYTHON) -m katydid.robustness $(CONFIG) $(BASE) build/robustness/changed/spec/values.csv \
+	-signoff run $(STARTUP_CONFIG) -D first_step=$(CHANGED_STEP) --out build/robustness/startup_changed
+	$(PYTHON) -m katydid.robustness \
+	  $(CONFIG) $(BASE) build/robustness/changed/spec/values.csv \
+	  $(STARTUP_CONFIG) $(START_BASE) build/robustness/startup_changed/spec/values.csv \
 	  --base-step $(FIRST_STEP) --changed-step $(CHANGED_STEP) > build/robustness/robustness.md
 	mv build/robustness/robustness.md doc/robustness.md

@@ -1,10 +1,11 @@
 """Side-by-side figures of two sign-off runs that differ only in the first time step.
 
-python3 -m katydid.robustness CONFIG BASE.csv CHANGED.csv --base-step 20n --changed-step 15n
-reads the values.csv that each `signoff run` leaves and writes doc/robustness.md
-as Markdown on standard output, for the rows whose bench is a converter deck (one
-that includes the converter's simulator settings). It exits non-zero when such a
-row is missing from either run.
+python3 -m katydid.robustness CONFIG BASE.csv CHANGED.csv [CONFIG BASE.csv CHANGED.csv ...]
+    --base-step 20n --changed-step 15n
+reads the values.csv that each `signoff run` leaves, for one or more
+configurations, and writes doc/robustness.md as Markdown on standard output, for
+the rows whose bench is a converter deck (one that includes the converter's
+simulator settings). It exits non-zero when such a row is missing from either run.
 """
 
 import argparse
@@ -90,9 +91,10 @@ def markdown(pairs, base_step, changed_step, date):
     lines = [
         "# Robustness run",
         "",
-        f"Every converter deck of the sign-off configuration was run at every corner twice, with the",
-        f"first time step of tran at {base_step} and at {changed_step}, on {date} (`make robustness`,",
-        "schematic). Two figures agree when they lie within 1 mV, 1 us or 3% of the figure,",
+        f"Every converter deck was run at every corner twice, with the first time step of tran",
+        f"at {base_step} and at {changed_step}, on {date} (the runs of `make robustness`, schematic). The first",
+        "runs are those of the sign-off run of the same commit and of `make startup-cases`.",
+        "Two figures agree when they lie within 1 mV, 1 us or 3% of the figure,",
         "whichever is larger (1 mV of the output is 0.083% of regulation error).",
         f"{len(pairs) - len(outside)} of {len(pairs)} pairs agree.",
         "",
@@ -106,16 +108,18 @@ def markdown(pairs, base_step, changed_step, date):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("config")
-    parser.add_argument("base")
-    parser.add_argument("changed")
+    parser.add_argument("runs", nargs="+", metavar="CONFIG BASE CHANGED")
     parser.add_argument("--base-step", required=True)
     parser.add_argument("--changed-step", required=True)
     parser.add_argument("--date", default=datetime.date.today().isoformat())
     args = parser.parse_args(argv)
     try:
-        rows = converter_rows(args.config)
-        pairs = compare(read(args.base, rows), read(args.changed, rows))
+        if len(args.runs) % 3:
+            raise RunError("give each configuration with its two values files")
+        pairs = []
+        for config, base, changed in zip(*[iter(args.runs)] * 3):
+            rows = converter_rows(config)
+            pairs += compare(read(base, rows), read(changed, rows))
     except RunError as error:
         print(f"robustness: {error}", file=sys.stderr)
         return 1

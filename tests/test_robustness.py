@@ -67,3 +67,20 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     changed = values(tmp_path / "b.csv", ["no_load,tt fsel=0,1.25,V"])
     assert robustness.main([CONFIG, str(tmp_path / "none.csv"), changed, "--base-step", "20n", "--changed-step", "15n"]) == 1
+
+
+def test_two_configurations_side_by_side(tmp_path, capsys):
+    base = values(tmp_path / "a.csv", ["no_load,tt fsel=0,1.25,V"])
+    changed = values(tmp_path / "b.csv", ["no_load,tt fsel=0,1.2504,V"])
+    start_base = values(tmp_path / "c.csv", ["vin_ramp_peak,tt,1.26,V"])
+    start_changed = values(tmp_path / "d.csv", ["vin_ramp_peak,tt,1.20,V"])
+    argv = [CONFIG, base, changed, "benches/startup_cases.toml", start_base, start_changed,
+            "--base-step", "20n", "--changed-step", "15n"]
+    assert robustness.main(argv) == 0
+    out = capsys.readouterr().out
+    assert "1 of 2 pairs agree" in out and "| vin_ramp_peak | tt |" in out
+
+
+def test_configuration_without_its_values_fails(tmp_path):
+    base = values(tmp_path / "a.csv", ["no_load,tt fsel=0,1.25,V"])
+    assert robustness.main([CONFIG, base, "--base-step", "20n", "--changed-step", "15n"]) == 1

@@ -135,7 +135,7 @@ changed.
   At fb 0 V the clamp still holds at 351 mV, so a collapsed output restarts
   softly. Regulation is not affected, because a high ss only leaves the soft-start
   device further off.
-- **Second attempt, held back.** Both followers removed: one pmos pair (20/2 um,
+- **Second attempt.** Both followers removed: one pmos pair (20/2 um,
   4 uA tail) compares ss with fb directly, and a 170 kohm rppd (0.5/265 um) in
   the fb side's source sets the offset as a VREF/R current times a resistor
   matched to the reference resistor, with 2 uA held back from the fb side. The
@@ -151,8 +151,12 @@ changed.
   sits within 30 mV of where the first clamp holds it (393 against 376 mV at tt,
   387 against 415 mV at fast_hot), which leaves the soft-start device off either
   way; the small change of the circuit moved the simulator's stops (converter
-  simulation, below). The first clamp stays in cells/softstart.spice
-  until the converter runs no longer stop, and the row stays pending.
+  simulation, below). The first clamp stayed in cells/softstart.spice until
+  the converter runs no longer stopped.
+- **Second attempt, in.** With every converter deck under backward Euler, the
+  second clamp is now the cell. In the first whole CI run with it (2026-12-23,
+  schematic) softstart_clamp gave 393 / 400 / 387 mV at tt / slow_cold /
+  fast_hot, and no converter run stopped.
 
 ### Load step
 
@@ -294,7 +298,10 @@ changed.
   runs, 2 load steps and 2 line steps at tt, no_load at 1 MHz, startup,
   clock_late and reenable at the three corners, and iq and efficiency at tt.
   They took 0.07 to 0.32 CPU minutes a simulated microsecond, the most for
-  regulation at slow_cold and 2 MHz and the least where the switch idles.
+  regulation at slow_cold and 2 MHz and the least where the switch idles. In the
+  whole CI run of 2026-12-23 (commit 59be465) all 42 converter runs finished at
+  the three corners, and a no_load run at 2 MHz and slow_cold took 30.6 CPU
+  minutes, the most of any.
 - The cause in the circuit stays open. No attempt was made on the power stage
   alone in this step, because a cure found there counts only once every
   converter run holds it, which costs a whole sign-off run.
@@ -350,6 +357,12 @@ from the hand runs' waveforms at the three corners.
 | reenable | 2.25 us preset, 130 us | EN low from 3 to 23 us; ss meets fb 85 to 105 us into the run |
 | vin_ramp | 400 us, outside CI | VIN to the supply in 300 us; UVLO releases at 225 to 270 us and soft-start follows |
 
+In the first whole CI run the no_load run at 2 MHz and slow_cold stopped at its
+30 minute limit, which had been set from the 1 MHz runs alone. At 2 MHz the
+converter keeps switching near the trip after the peak, and that run costs about
+30 CPU minutes. Every bench's limit is now twice its costliest run in a whole CI
+run.
+
 The load step's recovery needs far more than 20 us after the step (it is
 undecided, and listed), and the loop re-size will set that run.
 
@@ -384,6 +397,17 @@ fb jumps to about 0.4 V by 15 us, rests there until about 25 us, follows ss to
 1.2 V near 72 us and peaks at 1.237 V, just over the band's top of 1.236 V,
 before it settles (96.8 us printed); lx and gp switch from about 8 us on. vc
 against the ramp and the coil current were not saved in that run.
+
+For the presets and run lengths of backward Euler we read fb as 2 us means and
+vc and ss as 5 us means from the hand runs of 2026-12-23 (`signoff sim`,
+schematic): the 12 regulation runs, the load and line steps at tt, and no_load,
+startup, clock_late and reenable at the three corners. gp, lx and the coil
+current were not read in those runs. In clock_late, ss waits near 0.5 V at its
+clamp while the clock is missing, so the output rises with ss once the clock
+starts and ov_comp catches it at its trip (1.250 to 1.281 V). In reenable, ss
+restarts from 0 V, and fb holds 1.200 V (1.189 V at fast_hot by leakage) until
+ss meets it, because the amplifier's output is held low and the integrator
+winds up slowly at no load.
 
 ## Crossings
 
