@@ -127,8 +127,8 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
        expected duty on that ramp. A window that must be steady fails when FB
        moves by more than 1 mV across it.
      - drift_mv printed by regulation, load_step, line_step, iq and
-       efficiency, which fail above 1 mV. The pytest cases of a drifting and a
-       steady window.
+       efficiency, which fail above 1 mV (at most 0.73 mV in the CI run of
+       2026-12-23). The pytest cases of a drifting and a steady window.
    * - R13
      - The soft-start capacitor is grounded while disabled. EN low for 1 us
        under 50 mA restarts ss from 0 V while the load drains the output, a dip
@@ -153,7 +153,8 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
      - figures optimistic by a few ns of delay
      - An estimated wire load on every net of every cell and of the top level,
        with its length and layer beside it.
-     - shortest_pulse_ns, printed by regulation at both clocks.
+     - shortest_pulse_ns, printed by regulation at both clocks (60.7 to
+       77.9 ns at 2 MHz and 5 mA in the CI run of 2026-12-23).
    * - R16
      - At fast_hot and 5 mA the DCM pole and the integrator take about 178
        degrees, so the landed network leaves 33.5 to 38.9 degrees, and
@@ -204,8 +205,9 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
      - misses the CI aim and risks CI's limit
      - Every converter run cut to what its row needs, the simulated
        microseconds counted a bench, and the VIN ramp taken out of CI.
-     - CI time and CPU total in the README, ci_time in signoff/pending while
-       over 30 minutes.
+     - CI time and CPU total in the README (69 minutes and about 520 CPU
+       minutes on 2026-12-23), ci_time in signoff/pending while over 30
+       minutes.
    * - R23
      - The stops move with small changes, so a clean pass on today's cells says
        nothing about later cells.

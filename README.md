@@ -26,8 +26,9 @@ Figures from one run of `.ci/run` (`make test`, then `signoff run
 signoff/katydid_buck.toml`) on a clean clone of commit 59be465 with an empty
 HOME on 2026-12-23, all from the schematic (no block is drawn yet), at the
 locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
-fast_hot (ff, 3.6 V, 125 C, bcs passives). That run ended in SIGNOFF OPEN: every item that failed is in signoff/pending. Every
-converter run finished under the one set of simulator settings (below).
+fast_hot (ff, 3.6 V, 125 C, bcs passives). That run ended in SIGNOFF OPEN, so
+every item that failed is in signoff/pending, and every converter run finished
+under the one set of simulator settings (below).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -110,8 +111,8 @@ figures of every row side by side in doc/robustness.md.
 
 ## Run time
 
-The CI run above took 69 minutes on 8 cores, of which the sign-off took
-69 (4116 s), and about 520 CPU minutes in all (read from `ps` every 10 s). The 30
+The CI run above took 69 minutes on 8 cores, 4116 s of them in the sign-off, and
+about 520 CPU minutes in all (read from `ps` every 10 s). The 30
 minute aim is not met (ci_time in signoff/pending). signoff starts the runs in
 the order of the rows, so the start-up runs at slow_cold begin after about 30
 others.
@@ -127,12 +128,12 @@ others.
 | efficiency | 2.25 + 40 us | 1 | 4.6 |
 | clock_late (own row) | 160 us | 3 | 4.5 to 8.4 |
 | reenable (own row) | 2.25 + 130 us | 3 | 4.7 to 7.4 |
-| block benches, mismatch samples and fault runs | | 72 and 6 | under 1 each |
+| block benches (60 of them mismatch samples) and fault runs | | 81 and 6 | under 1 each |
 
 That is 42 converter runs and 3,490 simulated microseconds. The costliest runs
 are those at 2 MHz and slow_cold, where backward Euler takes 0.2 to 0.4 CPU
-minutes a simulated microsecond. Each bench's `minutes` in the configuration is
-twice its costliest run here.
+minutes a simulated microsecond. Each bench's `minutes` in the configuration was
+set after this run to twice its costliest run here.
 
 "+ 2.25" is the first run that measures the ramp.
 
