@@ -55,5 +55,5 @@ robustness: setup
 	$(PYTHON) -m katydid.robustness \
 	  $(CONFIG) $(BASE) build/robustness/changed/spec/values.csv \
 	  $(STARTUP_CONFIG) $(START_BASE) build/robustness/startup_changed/spec/values.csv \
-	  --base-step $(FIRST_STEP) --changed-step $(CHANGED_STEP) > build/robustness/robustness.md
+	  --base-step $(FIRST_STEP) --changed-step $(CHANGED_STEP) --commit $$(git rev-parse --short HEAD) > build/robustness/robustness.md
 	mv build/robustness/robustness.md doc/robustness.md

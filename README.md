@@ -28,7 +28,10 @@ HOME on 2026-12-23, all from the schematic (no block is drawn yet), at the
 locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
 fast_hot (ff, 3.6 V, 125 C, bcs passives). That run ended in SIGNOFF OPEN, so
 every item that failed is in signoff/pending, and every converter run finished
-under the one set of simulator settings (below).
+under the one set of simulator settings (below). A second run of `.ci/run` on a
+clean clone of commit 19222ea (2026-12-23, same circuits and decks) printed the
+same figures to every digit, ended in SIGNOFF OPEN with exit 0, and took 74
+minutes; its CPU total was not sampled.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -112,7 +115,8 @@ figures of every row side by side in doc/robustness.md.
 ## Run time
 
 The CI run above took 69 minutes on 8 cores, 4116 s of them in the sign-off, and
-about 520 CPU minutes in all (read from `ps` every 10 s). The 30
+about 520 CPU minutes in all (read from `ps` every 10 s); the second run, on
+commit 19222ea, took 74 minutes. The 30
 minute aim is not met (ci_time in signoff/pending). signoff starts the runs in
 the order of the rows, so the start-up runs at slow_cold begin after about 30
 others.

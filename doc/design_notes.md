@@ -409,6 +409,28 @@ restarts from 0 V, and fb holds 1.200 V (1.189 V at fast_hot by leakage) until
 ss meets it, because the amplifier's output is held low and the integrator
 winds up slowly at no load.
 
+From the second whole CI run (commit 19222ea, 2026-12-23, schematic) we plotted
+the saved nodes (fb, pvin, lx, gp, and uv_comp's output in load_step) of
+load_step, line_step, no_load, startup, clock_late and reenable at every corner
+where the run saved them; the regulation, iq and efficiency waveforms were not
+plotted. In load_step fb stays within about 1 mV of 1.200 V until the step at
+30 us, falls about 20 mV within 5 us, and then sits 10 to 20 mV low while
+uv_comp's output toggles every 2 to 4 us and gp skips cycles, which is the
+undecided recovery of load_step_recovery. In line_step fb has settled to within
+about 1 mV by 40 us at every corner (the fast_hot 50 mA run first swings to
+1.206 V near 9 us), pvin rises from 3.3 to 3.6 V at 50 us, and fb falls 6 to 13 mV
+over the next 15 to 20 us and has not come back by 80 us; the row reads the
+largest deviation, which is inside the run. At the first turn-on gp is held
+low without a break for 0.8 to 4.9 us in startup and 7.9 to 9.9 us in
+clock_late (ss at its clamp while the clock was missing), and pvin dips by 0.10
+to 0.14 V through the supply's source impedance while the capacitor charges
+(0.015 to 0.035 V in no_load, where gp is never low for more than 0.5 us). In
+no_load and clock_late the switching stops once fb reaches the OV trip, and fb
+ends the run at 1.241 to 1.278 V. In reenable gp stays at pvin for the
+whole run: the capacitor holds 1.2 V at no load, so the loop has nothing to
+supply, and at fast_hot fb leaks down to 1.188 V by 130 us without a switch
+pulse; no switching after ss meets fb is in the run.
+
 ## Crossings
 
 We ran the block benches once at the crossings of the specification's ranges
