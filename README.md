@@ -110,7 +110,11 @@ The decks that start regulating measure their own corner's ramp in a 2.25 us
 first run and restart from a vc set on that ramp. A window that must be steady
 fails when fb moves by more than 1 mV across it. `make robustness` reruns every
 converter deck at every corner with a first step of 15 ns and writes both
-figures of every row side by side in doc/robustness.md.
+figures of every row side by side in doc/robustness.md. Its run on 2026-12-23
+(commit 19222ea, schematic, the VIN ramp cases included) finished all 45
+converter runs, and all 52 pairs of figures agree within 1 mV, 1 us or 3%; the
+largest moves are efficiency (75.40 and 75.91 %) and clock_late_peak at
+fast_hot (0.27 mV); every other figure moved by at most 0.14 mV or 0.04 us.
 
 ## Run time
 

@@ -301,7 +301,13 @@ changed.
   regulation at slow_cold and 2 MHz and the least where the switch idles. In the
   whole CI run of 2026-12-23 (commit 59be465) all 42 converter runs finished at
   the three corners, and a no_load run at 2 MHz and slow_cold took 30.6 CPU
-  minutes, the most of any.
+  minutes, the most of any. The second whole CI run (commit 19222ea) finished
+  them all again with the same figures. The robustness run of 2026-12-23 (first
+  step 15 ns instead of 20 ns, commit 19222ea, doc/robustness.md) finished all
+  42 and the 3 VIN ramp runs, and every pair of figures agreed within its
+  tolerance. The line step at 5 mA and slow_cold took at least 31.7 CPU minutes
+  under it (read from `ps` while it ran), against at most 28.6 for a line step
+  in the CI run of commit 59be465, inside its 57 minute limit.
 - The cause in the circuit stays open. No attempt was made on the power stage
   alone in this step, because a cure found there counts only once every
   converter run holds it, which costs a whole sign-off run.
