@@ -2,7 +2,7 @@
 
 ## Loop calculation
 
-We sized the Type III network from the averaged small-signal plant before any
+The Type III network was sized from the averaged small-signal plant before any
 transistor was drawn. The numbers below are a hand calculation of the equations
 in this section, evaluated at tt (VIN 3.3 V, Vp 1.05 V, switch 0.47 ohm, diode
 0.35 V). They are not a simulation, and the loop model that will judge the rows
@@ -177,7 +177,7 @@ changed.
   always one that carries a large capacitor or the diode (pvin, avin, lx, or the
   Schottky instance). The runs stopped at events: the ramp reset after the clock
   edge, the switch turning on, and the PWM comparator turning it off.
-- We first varied the simulator alone, on the four regulation cases for 15 to
+- The simulator alone was varied first, on the four regulation cases for 15 to
   100 us. Gear integration, xmu, rshunt, gmin, abstol, vntol, itl4, pivrel,
   pivtol, KLU, chgtol and trtol each moved the stop but none removed it.
   `reltol=1e-4` stopped least often. A copy of the kit's hv models outside the
@@ -384,7 +384,7 @@ undecided, and listed), and the loop re-size will set that run.
 
 ## Waveforms looked at
 
-We read the waveforms of the sign-off run (fb, lx, gp, uv_comp's gate) and of a
+The waveforms read were those of the sign-off run (fb, lx, gp, uv_comp's gate) and of a
 hand rerun of two regulation decks at tt with vc, ramp, comp and the coil current
 also saved (2 MHz at 50 mA, 1 MHz at 5 mA). At 2 MHz and 50 mA the coil current
 falls to about 3 mA, just at the continuous boundary, and vc crosses the ramp
@@ -404,7 +404,7 @@ fb jumps to about 0.4 V by 15 us, rests there until about 25 us, follows ss to
 before it settles (96.8 us printed); lx and gp switch from about 8 us on. vc
 against the ramp and the coil current were not saved in that run.
 
-For the presets and run lengths of backward Euler we read fb as 2 us means and
+For the presets and run lengths of backward Euler, fb was read as 2 us means and
 vc and ss as 5 us means from the hand runs of 2026-12-23 (`signoff sim`,
 schematic): the 12 regulation runs, the load and line steps at tt, and no_load,
 startup, clock_late and reenable at the three corners. gp, lx and the coil
@@ -415,7 +415,7 @@ restarts from 0 V, and fb holds 1.200 V (1.189 V at fast_hot by leakage) until
 ss meets it, because the amplifier's output is held low and the integrator
 winds up slowly at no load.
 
-From the second whole CI run (commit 19222ea, 2026-12-23, schematic) we plotted
+From the second whole CI run (commit 19222ea, 2026-12-23, schematic) these were plotted:
 the saved nodes (fb, pvin, lx, gp, and uv_comp's output in load_step) of
 load_step, line_step, no_load, startup, clock_late and reenable at every corner
 where the run saved them; the regulation, iq and efficiency waveforms were not
@@ -439,7 +439,7 @@ pulse; no switching after ss meets fb is in the run.
 
 ## Crossings
 
-We ran the block benches once at the crossings of the specification's ranges
+The block benches were run once at the crossings of the specification's ranges
 (`make crossings`, benches/crossings.toml, schematic, 2026-12-22). The crossings
 are slow_hot_low (ss, 3.0 V, 125 C, wcs passives), fast_hot_low (ff, 3.0 V,
 125 C, bcs), fast_cold_high (ff, 3.6 V, -40 C, bcs), and passives against
@@ -461,6 +461,6 @@ were not run there.
 The soft-start ramp leaves its 57 to 85 us budget at fast_cold_high (55.2 us),
 slow_fast_passives (56.3 us) and slow_hot_low (86.6 us). The ramp follows the
 R·C of the VREF/R resistor and the soft-start capacitor, and the plan's budget
-does not cover these combinations. We have not separated the mirror's share. The start-up
+does not cover these combinations. The mirror's share has not been separated. The start-up
 row (settle in 150 us) still has 60 us of margin at 86.6 us, so this is kept as a
 listed miss of the project's own row at the crossings, not mended yet.
