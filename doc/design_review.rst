@@ -163,9 +163,13 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
        slow_cold's CCM crossover is 114 kHz.
      - breaks loop_phase_margin and risks loop_crossover
      - First zero near 1.5 to 2 kHz, second near 23 to 35 kHz, rhigh for the
-       large resistors. Not built yet.
-     - The loop table in the design notes, then the model rows, in the steps
-       that close the corners and build the model.
+       large resistors. A candidate network (R1 rhigh, R2 rppd, first zero
+       1.54 kHz) meets both rows by calculation, but is not in the cell yet,
+       because the converter benches drift with its slower integrator.
+     - The loop table in the design notes (``python3 -m katydid.loop``, hand
+       calculation on block figures of the schematic, 2026-12-24): the landed
+       network gives 32.0 degrees and 101.4 kHz, the candidate 55.4 degrees and
+       77.3 kHz. The model rows follow with the model.
    * - R17
      - The project's own start-up rows made up 4,650 of 7,850 simulated
        microseconds a CI run, and the 1 ms VIN ramp ran last.
@@ -198,8 +202,11 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
        and the output settles within 1 mV some 200 to 270 us after the load
        step.
      - breaks the CI budget, or leaves load_step_recovery undecided
-     - The loop table gives the slow time constant and the run length it
-       implies before type3 is re-sized. Not built yet.
+     - The loop calculation gives the time: uv_comp holds fb at its trip while
+       the integrator moves vc by 0.2 to 0.4 V, so with the candidate network
+       the output comes within 1 mV 0.9 to 2.3 ms after the step, 1,330 to
+       3,800 CPU minutes for the six runs, out of the CI budget. A shorter
+       recovery needs uv_comp to charge the integrator.
      - load_step_recovery at every corner, and the run table in the README.
    * - R22
      - Backward Euler costs 0.1 to 0.3 CPU minutes a simulated microsecond, so

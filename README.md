@@ -153,7 +153,12 @@ Two commands set up a fresh machine and run everything:
     make test       # pytest, the pending list, then `signoff run` on every configuration
 
 `make sim BENCH=load_step CORNER=tt` runs one bench at one corner while designing.
-Outside CI, `make crossings` runs the block benches at the crossings of the
+`python3 -m katydid.loop` prints the loop calculation of the design notes
+(crossover, phase margin and load-step recovery time at every corner and
+operating point) for cells/type3.spice, or for another netlist of the network
+given as its argument; it exits with 1 while a loop row is missed, which it is
+for the landed network. Outside CI, `make crossings` runs the block benches and
+one converter regulation and load-step run at the crossings of the
 specification's ranges, `make startup-cases` runs the VIN ramp, and `make
 robustness` reruns every converter deck with another first step (pass
 `BASE=build/signoff/katydid_buck/spec/values.csv` to reuse the last sign-off run

@@ -2,85 +2,230 @@
 
 ## Loop calculation
 
-The Type III network was sized from the averaged small-signal plant before any
-transistor was drawn. The numbers below are a hand calculation of the equations
-in this section, evaluated at tt (VIN 3.3 V, Vp 1.05 V, switch 0.47 ohm, diode
-0.35 V). They are not a simulation, and the loop model that will judge the rows
-loop_crossover and loop_phase_margin is not built yet.
+The Type III network is sized from the averaged small-signal loop, which
+`python3 -m katydid.loop [NETWORK]` evaluates at every corner and operating point
+for cells/type3.spice or another netlist of the network, and prints as the tables
+below. It is a calculation (numpy), not a simulation, and
+its inputs come from the schematic's block benches. The averaged loop model that
+will judge the rows loop_crossover and loop_phase_margin is a separate bench, not
+built yet.
+
+The loop is the product of four parts:
+- The network, solved node by node from cells/type3.spice with each part's value
+  at the corner, the kit's end capacitance of every resistor, the cell's wire
+  loads, about 0.5 pF on inn (half of the input device's 0.88 pF of gate
+  capacitance, because the tail follows inn by half, plus its drain overlap) and
+  130 fF on vc.
+- The amplifier as one pole with the DC gain and GBW that ea_loop measures, so
+  the amplifier's lag at the network's noise gain is counted.
+- The modulator, (1 - fs·t_reset)/Vp, with a 25 ns delay for the PWM comparator
+  and driver.
+- The plant below, with the coil's 1.48 ohm, the measured switch resistance and
+  the board's Schottky model (its drop and dynamic resistance at the corner's
+  temperature), and the load as a resistor VOUT/I.
 
 ### Plant
 
 The continuous-conduction boundary lies at
 
-    I_b = (VIN - VOUT)·D / (2·L·fs)
+    I_b = (VIN - VOUT - R·I_b)·D / (2·L·fs)
 
-which is 81 mA at 1 MHz and 41 mA at 2 MHz. So the converter only reaches
-continuous conduction at 2 MHz and 50 mA.
+with R the switch and coil resistance. It is 90 to 97 mA at 1 MHz and 45 to 47 mA
+at 2 MHz over the corners, so the converter reaches continuous conduction only at
+2 MHz and 50 mA, 6 to 11% above the boundary.
 
 In continuous conduction the duty-to-output transfer is
 
-    G_vd(s) = (VIN + V_D) · Z_L / (Z_L + R_s + s·L)
+    G_vd(s) = (VIN + V_D - R_on·I) · Z_L / (Z_L + R_s + s·L)
 
 with Z_L the load in parallel with C and its ESR, and R_s the coil's 1.48 ohm
-plus the switch's share. The 2 ohm of series loss against sqrt(L/C) = 0.69 ohm
-splits the 23 kHz resonance into two real poles.
+plus the switch's share D·R_on and the diode's share (1 - D)·r_d. The 2.3 ohm of
+series loss at tt against sqrt(L/C) = 0.69 ohm splits the 23 kHz resonance into
+two real poles.
 
-In discontinuous conduction, with M = VOUT/VIN, K = 2·L·fs/R and
-D = M·sqrt(K/(1 - M)), the plant is a single low pole:
+In discontinuous conduction the plant is a single low pole. For the ideal stage,
+with M = VOUT/VIN, K = 2·L·fs/R and D = M·sqrt(K/(1 - M)),
 
     G_vd(s) = G_d0 / (1 + s/ω_p),  G_d0 = 2·VOUT/D · (1 - M)/(2 - M),
     ω_p = (2 - M) / ((1 - M)·R·C)
 
+which gives D = 0.090, G_d0 = 10.4 V/V and a 0.17 kHz pole at 1 MHz, 5 mA and
+3.3 V. The calculation takes the same reduced-order model from the averaged coil
+current per period, with the diode drop and the resistive drops, and
+differentiates it numerically. At tt:
+
 | case | D | plant | plant poles |
 |---|---|---|---|
-| CCM, 2 MHz, 50 mA | 0.40 | 3.41 V/V (modulator 3.2/V) | 13 and 44 kHz |
-| DCM, 1 MHz, 5 mA | 0.090 | 8.9 V/V | 0.17 kHz |
-| DCM, 1 MHz, 50 mA | 0.285 | 3.3 V/V | 1.7 kHz |
-| DCM, 2 MHz, 5 mA | 0.128 | 6.3 V/V | 0.17 kHz |
-| DCM, 2 MHz, 50 mA (just below the boundary) | 0.40 | 2.3 V/V | 1.7 kHz |
+| CCM, 2 MHz, 50 mA | 0.443 | 3.28 V/V | 8.5 and 69 kHz |
+| DCM, 1 MHz, 5 mA | 0.098 | 10.1 V/V | 0.16 kHz |
+| DCM, 1 MHz, 50 mA | 0.330 | 3.0 V/V | 1.5 kHz |
+| DCM, 2 MHz, 5 mA | 0.138 | 7.2 V/V | 0.16 kHz |
+
+The modulator gives 0.93/V at 1 MHz and 0.91/V at 2 MHz at tt.
 
 The plant at 5 mA is about 20 times weaker than the continuous plant near the
-crossover, so a linear network that crosses at 60 to 70 kHz in CCM crosses near
-6 kHz at 5 mA. That is why uv_comp carries the load step.
+crossover, so a network that crosses at 40 to 80 kHz in CCM crosses near 2 kHz at
+5 mA. There the plant's pole and the integrator take about 175 degrees, and the
+phase margin is roughly 5 degrees plus atan(crossover / first zero). That is why
+the first zero must sit near 1.5 kHz, and why uv_comp carries the load step.
 
 ### Network
 
 | part | value | sets |
 |---|---|---|
 | R1 | 220 kohm | input, with R2 the mid-band gain of 3 |
-| R2, C1 | 660 kohm, 30 pF | first zero 8.0 kHz |
+| R2, C1 | 660 kohm, 30 pF | first zero 8.1 kHz |
 | R1 + R3, C3 | 288 kohm, 7.8 pF | second zero 71 kHz |
 | R3, C3 | 68 kohm, 7.8 pF | first pole 300 kHz |
 | R2, C2 | 660 kohm, 0.49 pF | second pole 500 kHz |
 | Riso | 100 kohm | isolates comp from the ov_comp and uv_comp currents |
 
-The zeros sit on either side of the 23 kHz resonance, near the two real CCM
-poles. The integrator (R1 with C1 + C2) is 24 kHz. Riso is 100 kohm, so the
-30 uA pull-down of ov_comp moves vc by 3 V and wins against any amplifier
-output, while uv_comp's 2.5 uA lifts vc by about 0.25 V.
+Every resistor of the network is rppd. Riso is 100 kohm, so the 30 uA pull-down of
+ov_comp moves vc by 3 V and wins against any amplifier output, while uv_comp's
+2.5 uA lifts vc by about 0.25 V. With the corners' R·C the zeros and poles move as
+follows:
+
+| corner | zeros | poles | integrator |
+|---|---|---|---|
+| tt | 8.12 and 71.16 kHz | 304 and 507 kHz | 23.70 kHz |
+| slow_cold | 6.78 and 59.41 kHz | 254 and 423 kHz | 19.79 kHz |
+| fast_hot | 9.82 and 86.06 kHz | 368 and 613 kHz | 28.66 kHz |
+
+### Inputs
+
+Every input comes from a run of 2026-12-24 on the schematic, by `signoff sim
+signoff/katydid_buck.toml BENCH --corner C` unless stated:
+
+| corner | VIN | diode at 50 mA | switch (switch) | Vp at 1 / 2 MHz (ramp) | reset (ramp) | EA gain, GBW (ea_loop) | uv trip below VREF (uv_trip) | rppd, rhigh, cmim over tt |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.3 V | 0.319 V | 0.479 ohm | 1.052 / 1.040 V | 25.9 ns | 98.9 dB, 15.5 MHz | 17.9 mV | 1, 1, 1 |
+| slow_cold | 3.0 V | 0.417 V | 0.606 ohm | 0.739 / 0.726 V | 31.6 ns | 104.9 dB, 27.1 MHz | 17.6 mV | 1.089, 1.454, 1.100 |
+| fast_hot | 3.6 V | 0.171 V | 0.432 ohm | 1.486 / 1.476 V | 20.9 ns | 77.8 dB, 11.1 MHz | 18.2 mV | 0.918, 0.596, 0.900 |
+
+The diode drop is the board model's Schottky equation at the corner's
+temperature (hand calculation). The passive factors come from the hand-run decks
+above. ea_loop ran with the candidate network below as its load, and its gain and GBW lie within 0.1 dB and 0.4 MHz of the CI run of 2026-12-23 with the landed network. The ramp's valley does not
+enter the loop, so the Vp of the ramp bench at the corner's VIN is what counts.
 
 ### Loop
 
-| case | crossover | phase margin |
-|---|---|---|
-| CCM, 2 MHz, 50 mA | 85 kHz | 59 degrees |
-| DCM, 1 MHz, 5 mA | 7.4 kHz | 48 degrees |
-| DCM, 1 MHz, 50 mA | 18 kHz | 80 degrees |
-| DCM, 2 MHz, 5 mA | 5.9 kHz | 41 degrees |
-| DCM, 2 MHz, 50 mA | 13 kHz | 73 degrees |
+Generated by `python3 -m katydid.loop` for cells/type3.spice from the inputs above
+(hand calculation on figures of the schematic):
 
-The amplifier must not add phase lag at the network's poles. Its noise gain there
-is 1 + Z_f/Z_i, about 13, so a GBW of 10 MHz keeps its own pole above 700 kHz.
-The amplifier reached 15 MHz at tt and 11 MHz at fast_hot (ea_loop, schematic,
-sign-off run of 2026-12-22).
+| corner | clock | load | mode | duty | boundary | crossover | margin to 100 kHz | phase margin | margin to 45 deg |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 MHz | 5 mA | DCM | 0.098 | 96 mA | 6.7 kHz | 93.3 kHz | 44.3 deg | -0.7 deg |
+| tt | 1 MHz | 50 mA | DCM | 0.330 | 96 mA | 14.1 kHz | 85.9 kHz | 73.2 deg | 28.2 deg |
+| tt | 2 MHz | 5 mA | DCM | 0.138 | 47 mA | 5.4 kHz | 94.6 kHz | 38.2 deg | -6.8 deg |
+| tt | 2 MHz | 50 mA | CCM | 0.443 | 47 mA | 71.3 kHz | 28.7 kHz | 68.7 deg | 23.7 deg |
+| slow_cold | 1 MHz | 5 mA | DCM | 0.113 | 90 mA | 7.2 kHz | 92.8 kHz | 52.5 deg | 7.5 deg |
+| slow_cold | 1 MHz | 50 mA | DCM | 0.380 | 90 mA | 16.5 kHz | 83.5 kHz | 82.7 deg | 37.7 deg |
+| slow_cold | 2 MHz | 5 mA | DCM | 0.159 | 45 mA | 5.7 kHz | 94.3 kHz | 45.4 deg | 0.4 deg |
+| slow_cold | 2 MHz | 50 mA | CCM | 0.499 | 45 mA | 101.4 kHz | -1.4 kHz | 60.3 deg | 15.3 deg |
+| fast_hot | 1 MHz | 5 mA | DCM | 0.085 | 97 mA | 6.4 kHz | 93.6 kHz | 37.2 deg | -7.8 deg |
+| fast_hot | 1 MHz | 50 mA | DCM | 0.287 | 97 mA | 12.5 kHz | 87.5 kHz | 63.9 deg | 18.9 deg |
+| fast_hot | 2 MHz | 5 mA | DCM | 0.119 | 47 mA | 5.2 kHz | 94.8 kHz | 32.0 deg | -13.0 deg |
+| fast_hot | 2 MHz | 50 mA | CCM | 0.385 | 47 mA | 49.5 kHz | 50.5 kHz | 71.9 deg | 26.9 deg |
 
-Two results miss the loop budget. The CCM crossover of 85 kHz is above the 60 to
-70 kHz target, because the continuous plant with the diode drop (VIN + V_D) is
-stronger than the plan assumed, and the R·C spread of up to 1.46 times would
-put slow_cold near 124 kHz, over the 100 kHz of loop_crossover. The phase margin
-at 2 MHz and 5 mA is 41 degrees, under the 45 of loop_phase_margin. Both stay
-open for the loop model, which will confirm or refute them before the network is
-changed.
+The landed network misses both loop rows, as the design review found: 32.0
+degrees at fast_hot, 2 MHz, 5 mA, where the corners' R·C puts the first zero at
+9.8 kHz against a crossover near 5 kHz, and 101.4 kHz at slow_cold, 2 MHz, 50 mA.
+The rows are judged by the loop model, which is not built yet.
+
+### Candidate network
+
+A network with its first zero near 1.5 kHz meets both rows by the same
+calculation, with 55.4 degrees at the worst point (fast_hot, 2 MHz, 5 mA) and at
+most 77.3 kHz (slow_cold, 2 MHz, 50 mA). It is not in cells/type3.spice yet,
+because the converter benches cannot settle with it (design failures, slower loop).
+
+| part | device | value at tt | sets |
+|---|---|---|---|
+| R1 | rhigh, 0.5/722.5 um | 2.34 Mohm | integrator with C1 (1.93 kHz) |
+| R2 | rppd, 0.5/5829 um | 2.96 Mohm | mid-band gain R2/R1 = 1.27 |
+| C1 | two cap_cmim, 108 by 108 um | 35.0 pF | first zero 1.54 kHz with R2 |
+| R3 | rppd, 0.5/200 um | 102 kohm | first pole 835 kHz with C3 |
+| C3 | cap_cmim, 35.3 by 35.3 um | 1.87 pF | second zero 34.8 kHz with R1 + R3 |
+| C2 | cap_cmim, 9.4 by 9.4 um | 0.13 pF | second pole 403 kHz with R2 |
+
+R2 sits on the inn side of C1, and the bottom plates of C1 and C3 face comp and
+fb, which are driven. R1 is rhigh and R2 rppd on purpose. rhigh falls by
+2300 ppm/K and rppd rises by 170 ppm/K, and the kit's corner libraries put rhigh
+at 1.454 and 0.596 times its typical value at slow_cold and fast_hot, against
+1.089 and 0.918 for rppd (hand-run ngspice decks of one resistor with the kit's
+corner libraries, 2026-12-24). So R2/R1 is 0.75 times its typical value at
+slow_cold, where the small ramp makes the CCM plant strongest, and 1.54 times at
+fast_hot, where the 5 mA plant is weakest. With both in rhigh the network's R·C
+spreads by 3 times over the corners, and none of 200 networks drawn with a fixed
+seed in the zero windows (1.5 to 2 kHz, 23 to 35 kHz) met both rows. The network
+holds 37.0 pF and about 12,400 squares of rppd, over the plan's 3,000, almost all
+of it R2. Its zeros, poles and loop by `python3 -m katydid.loop` on a netlist of
+these parts:
+
+| corner | zeros | poles | integrator |
+|---|---|---|---|
+| tt | 1.54 and 34.77 kHz | 403 and 835 kHz | 1.93 kHz |
+| slow_cold | 1.28 and 21.98 kHz | 336 and 697 kHz | 1.21 kHz |
+| fast_hot | 1.86 and 63.34 kHz | 487 and 1009 kHz | 3.60 kHz |
+
+| corner | clock | load | mode | duty | boundary | crossover | margin to 100 kHz | phase margin | margin to 45 deg |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 MHz | 5 mA | DCM | 0.098 | 96 mA | 2.2 kHz | 97.8 kHz | 63.0 deg | 18.0 deg |
+| tt | 1 MHz | 50 mA | DCM | 0.330 | 96 mA | 5.3 kHz | 94.7 kHz | 97.3 deg | 52.3 deg |
+| tt | 2 MHz | 5 mA | DCM | 0.138 | 47 mA | 1.7 kHz | 98.3 kHz | 56.4 deg | 11.4 deg |
+| tt | 2 MHz | 50 mA | CCM | 0.443 | 47 mA | 42.7 kHz | 57.3 kHz | 110.0 deg | 65.0 deg |
+| slow_cold | 1 MHz | 5 mA | DCM | 0.113 | 90 mA | 2.0 kHz | 98.0 kHz | 67.0 deg | 22.0 deg |
+| slow_cold | 1 MHz | 50 mA | DCM | 0.380 | 90 mA | 4.9 kHz | 95.1 kHz | 104.1 deg | 59.1 deg |
+| slow_cold | 2 MHz | 5 mA | DCM | 0.159 | 45 mA | 1.6 kHz | 98.4 kHz | 60.2 deg | 15.2 deg |
+| slow_cold | 2 MHz | 50 mA | CCM | 0.499 | 45 mA | 77.3 kHz | 22.7 kHz | 102.7 deg | 57.7 deg |
+| fast_hot | 1 MHz | 5 mA | DCM | 0.085 | 97 mA | 2.8 kHz | 97.2 kHz | 61.8 deg | 16.8 deg |
+| fast_hot | 1 MHz | 50 mA | DCM | 0.287 | 97 mA | 6.7 kHz | 93.3 kHz | 92.1 deg | 47.1 deg |
+| fast_hot | 2 MHz | 5 mA | DCM | 0.119 | 47 mA | 2.2 kHz | 97.8 kHz | 55.4 deg | 10.4 deg |
+| fast_hot | 2 MHz | 50 mA | CCM | 0.385 | 47 mA | 35.0 kHz | 65.0 kHz | 97.6 deg | 52.6 deg |
+
+### Recovery after a load step
+
+After a 5 to 50 mA step the duty must rise by 0.2 to 0.3, so vc must move by
+about Vp times that change (204 to 409 mV). uv_comp catches the output at its
+trip, 17.6 to 18.2 mV below VREF, and switches on and off there, so fb stays at
+the trip until the integrator has moved comp by the whole swing. With the trip
+as its error, comp moves at trip/(R1·C1), after a first step of R2/R1 times the
+trip, so the hold lasts (swing - trip·R2/R1)·R1·C1/trip. The output then closes
+the last 18 mV on the slowest closed-loop pole at 50 mA and comes within 1 mV
+after a further τ·ln(18). The run length is the 30 us before the step plus that
+time, and the CPU time counts 0.14 to 0.4 CPU minutes a simulated microsecond
+(backward Euler) over the run and its 2.25 us preset. For the landed network:
+
+| corner | clock | vc swing | hold at the uv trip | slow time constant | within 1 mV after the step | run length | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 1 MHz | 250 mV | 74 us | 24 us | 144 us | 174 us | 25 to 71 |
+| tt | 2 MHz | 335 mV | 106 us | 20 us | 163 us | 193 us | 27 to 78 |
+| slow_cold | 1 MHz | 204 mV | 69 us | 21 us | 130 us | 160 us | 23 to 65 |
+| slow_cold | 2 MHz | 264 mV | 97 us | 24 us | 165 us | 195 us | 28 to 79 |
+| fast_hot | 1 MHz | 306 mV | 77 us | 28 us | 159 us | 189 us | 27 to 76 |
+| fast_hot | 2 MHz | 409 mV | 108 us | 16 us | 154 us | 184 us | 26 to 74 |
+
+For the candidate network:
+
+| corner | clock | vc swing | hold at the uv trip | slow time constant | within 1 mV after the step | run length | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 1 MHz | 250 mV | 1043 us | 104 us | 1342 us | 1372 us | 192 to 550 |
+| tt | 2 MHz | 335 mV | 1433 us | 128 us | 1803 us | 1833 us | 257 to 734 |
+| slow_cold | 1 MHz | 204 mV | 1395 us | 134 us | 1781 us | 1811 us | 254 to 725 |
+| slow_cold | 2 MHz | 264 mV | 1845 us | 155 us | 2289 us | 2319 us | 325 to 929 |
+| fast_hot | 1 MHz | 306 mV | 656 us | 80 us | 888 us | 918 us | 129 to 368 |
+| fast_hot | 2 MHz | 409 mV | 907 us | 103 us | 1205 us | 1235 us | 173 to 495 |
+
+The six load_step runs would take 155 to 443 CPU minutes with the landed network
+and 1,330 to 3,800 with the candidate, against the 200 CPU minutes that the whole
+CI aims at. The hold sets the time, and it scales with R1·C1, which the loop rows
+fix near the candidate's 82 us: more mid-band gain takes the CCM crossover at
+slow_cold over 100 kHz, and a higher first zero takes the margin at fast_hot and
+5 mA under 45 degrees. So load_step_recovery cannot be decided by a CI run with a
+network that meets the loop rows and the present uv_comp. A shorter recovery
+needs a change outside the linear network, for example a bounded current that
+uv_comp draws from the summing node inn instead of pushing into vc, so that comp
+itself rises at that current over C1 while fb sits at the trip.
 
 ## Design failures
 
@@ -169,6 +314,35 @@ changed.
   measurement now leaves the recovery out when the output has not returned, and
   the row stands in signoff/pending. It needs a longer run or a faster
   integrator, which the loop model should size.
+
+### Slower loop and the preset
+
+Three changes for the corners were built on the schematic on 2026-12-24 and are
+not in the cells yet: the candidate network above, a ramp whose pedestal is a
+VREF/R copy through a 90 kohm rppd (valley shift from 3.0 to 3.6 V of 5.2, 4.7
+and 6.4 mV at tt, slow_cold and fast_hot against 160 mV before), and a soft-start
+held at fb while disabled as long as fb is above about one nmos threshold
+(reenable_load, EN low for 1 us under 50 mA, 1.63, 1.85 and 1.67 % with the
+candidate network). Together they make the preset-based benches drift.
+
+- **Drift.** With all three, regulation at tt, 1 MHz, 5 mA drifted by 1.21 mV
+  across its window (1 mV allowed), and fb was still rising at 1.206 V at 40 us.
+  The candidate network alone, with the landed ramp, drifted by at most 0.41 mV
+  at tt. The slow integrator (R1·C1 82 us, first zero 1.5 kHz) corrects an error
+  of the preset's vc with a time constant near 100 us, where the landed network
+  took about 7 us, so the preset must now be right to a few mV.
+- **Cause in the ramp.** Runs of 14 us from the preset at the three corners
+  (`signoff sim`, schematic, regulation deck shortened) gave fb slopes that
+  mean the switch stays on 9 to 25 ns longer than the preset intends: 20 and 25 ns
+  at 1 MHz and 5 mA (tt, slow_cold), 9 to 10.5 ns at 1 MHz and 50 mA, 11 ns at
+  2 MHz and 5 mA (tt). The new ramp node reaches its lowest point 63 ns after the
+  clock edge (tt), because it follows the capacitor through the pedestal
+  resistor, while the preset's linear ramp starts from the valley at the end of
+  the 25 ns reset.
+- **Fix, not yet done.** The preset must read vc from the ramp's own waveform at
+  the instant the switch must turn off, rather than from a linear ramp, and the
+  pedestal node must settle inside the reset pulse. Each of the three changes then
+  needs its converter runs at every corner before it enters the cells.
 
 ### Converter simulation
 
