@@ -323,7 +323,9 @@ VREF/R copy through a 90 kohm rppd (valley shift from 3.0 to 3.6 V of 5.2, 4.7
 and 6.4 mV at tt, slow_cold and fast_hot against 160 mV before), and a soft-start
 held at fb while disabled as long as fb is above about one nmos threshold
 (reenable_load, EN low for 1 us under 50 mA, 1.63, 1.85 and 1.67 % with the
-candidate network). Together they make the preset-based benches drift.
+candidate network). Every figure in this entry comes from `signoff sim` runs of
+the schematic on 2026-12-24, with the changed cells in a working copy. Together
+the three changes make the preset-based benches drift.
 
 - **Drift.** With all three, regulation at tt, 1 MHz, 5 mA drifted by 1.21 mV
   across its window (1 mV allowed), and fb was still rising at 1.206 V at 40 us.
