@@ -25,6 +25,10 @@ UV_GATE = "v(xdut.xuv.out2)"
 DRIFT_LIMIT = 1e-3
 SPAN = 2e-6
 
+# a load step's recovery is decided once the output ends within 1 mV of its level
+# before the step
+RECOVERY_BAND = 1e-3
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -76,9 +80,10 @@ def steady(data, args):
 
 
 def load_step(data, args):
+    if args.recovery_peak is None:
+        raise MeasurementError("the load step needs --recovery-peak, the model's time of the recovery peak")
     drift = steady_before(data, args.step - args.window, args.step)
-    undershoot, recovery = waveform.step_response(
-        data["time"], data[OUT], args.step, -1, args.window)
+    _, undershoot, _ = waveform.step_response(data["time"], data[OUT], args.step, -1, args.window)
     time, supply, gate = data["time"], data["v(pvin)"], data[UV_GATE]
     after = time >= args.step
     pushing = after & (gate < 0.5 * supply)
@@ -88,12 +93,17 @@ def load_step(data, args):
         "undershoot_mv": (1e3 * undershoot, "mV"),
         **drift,
     }
-    if recovery is None:
-        print("load_step: the output never returns to its level before the step, "
-              "so the recovery is undecided", file=sys.stderr)
-    else:
-        figures["recovery_mv"] = (1e3 * recovery, "mV")
-        figures["recovery_ratio"] = (recovery / undershoot, "")
+    try:
+        overshoot, peak_time, entry = waveform.recovery(
+            time, data[OUT], args.step, -1, args.window, args.recovery_peak, RECOVERY_BAND, SPAN)
+    except MeasurementError as error:
+        print(f"load_step: {error}", file=sys.stderr)
+        return figures
+    figures["recovery_mv"] = (1e3 * overshoot, "mV")
+    figures["recovery_ratio"] = (overshoot / undershoot, "")
+    figures["band_entry_us"] = (1e6 * entry, "us")
+    if peak_time is not None:
+        figures["recovery_peak_us"] = (1e6 * peak_time, "us")
     return figures
 
 
@@ -151,6 +161,8 @@ def main(argv=None):
     parser.add_argument("--t-end", type=seconds, required=True, help="simulated stop time")
     parser.add_argument("--step", type=seconds, default=0.0, help="time of the disturbance")
     parser.add_argument("--window", type=seconds, default=10e-6, help="averaging window")
+    parser.add_argument("--recovery-peak", type=seconds, default=None,
+                        help="time after the step by which the model's recovery peak has passed")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
     args = parser.parse_args(argv)
     if not args.dir:

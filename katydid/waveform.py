@@ -127,16 +127,14 @@ def worst_deviation(values, target):
 # STEP RESPONSE
 
 def step_response(time, value, t_step, direction, settle_window):
-    """Excursion and recovery of a regulated value after a disturbance at t_step.
+    """Level before a disturbance at t_step, and the excursion that follows.
 
     direction is -1 where the disturbance pulls the value down (a load step) and
-    +1 where it pushes it up. The level before the step is the mean over
-    settle_window seconds before t_step. Returns (excursion, recovery), both
-    positive: the peak distance from that level in the expected direction, and
-    the largest distance on the other side after that peak. A response whose
-    largest excursion lies on the other side is refused as a swapped sign. The
-    recovery is None (undecided) when the value never returns to the level
-    after the peak, because a later overshoot cannot be ruled out.
+    +1 where it pushes it up. The level is the mean over settle_window seconds
+    before t_step. Returns (level, excursion, t_peak): the excursion is the peak
+    distance from the level in the expected direction, positive, and t_peak its
+    time. A response whose largest excursion lies on the other side is refused as
+    a swapped sign.
     """
     if direction not in (-1, 1):
         raise MeasurementError(f"direction {direction} is not -1 or +1")
@@ -152,11 +150,53 @@ def step_response(time, value, t_step, direction, settle_window):
         raise MeasurementError(
             f"response goes the wrong way: {excursion * 1e3:.3g} mV expected side, "
             f"{opposite * 1e3:.3g} mV other side")
-    after_peak = deviation[peak_index:]
-    if np.min(after_peak) > 0:
-        return excursion, None
-    recovery = max(0.0, float(-np.min(after_peak)))
-    return excursion, recovery
+    return level, excursion, float(t_after[peak_index])
+
+
+def running_mean(time, value, span, points=200):
+    """Mean over the span before each point of a uniform grid of span/points."""
+    if time[-1] - time[0] < span:
+        raise MeasurementError(f"{(time[-1] - time[0]):.4g} s is shorter than one span of {span:.4g} s")
+    grid = np.arange(time[0], time[-1] + 0.5 * span / points, span / points)
+    grid = grid[grid <= time[-1]]
+    sampled = np.interp(grid, time, value)
+    total = np.concatenate([[0.0], np.cumsum(0.5 * (sampled[1:] + sampled[:-1]))])
+    return grid[points:], (total[points:] - total[:-points]) / points
+
+
+def recovery(time, value, t_step, direction, settle_window, peak_after, band, span):
+    """Overshoot past the level before the step, decided at the end of the run.
+
+    The recovery is decided when the mean over the last span lies within band of
+    the level and the run reaches peak_after past t_step (the time at which the
+    model puts the recovery peak). The overshoot is the largest distance past the
+    level, against direction, after the excursion's peak, and 0 when there is none.
+    Returns overshoot, the time of its peak after t_step (None without one) and
+    the last entry of the running mean into the band after t_step.
+    """
+    level, _, t_peak = step_response(time, value, t_step, direction, settle_window)
+    t_end = float(time[-1])
+    final = mean(*window(time, value, t_end - span, t_end))
+    if abs(final - level) > band:
+        raise MeasurementError(
+            f"ends {(final - level) * 1e3:.3g} mV from its level before the step, "
+            f"outside the {band * 1e3:.3g} mV band, so the recovery is undecided")
+    if t_end < t_step + peak_after * (1 - 1e-6):
+        raise MeasurementError(
+            f"ends {(t_end - t_step) * 1e6:.4g} us after the step, before the recovery peak "
+            f"{peak_after * 1e6:.4g} us after it, so the recovery is undecided")
+
+    t_late, v_late = window(time, value, t_peak, t_end)
+    past = -direction * (v_late - level)
+    index = int(np.argmax(past))
+    overshoot = max(0.0, float(past[index]))
+    overshoot_time = float(t_late[index] - t_step) if overshoot > 0 else None
+
+    t_mean, v_mean = running_mean(time, value, span)
+    after = t_mean >= t_step
+    outside = np.nonzero(after & (np.abs(v_mean - level) > band))[0]
+    entry = float(t_mean[outside[-1] + 1] - t_step) if len(outside) else 0.0
+    return overshoot, overshoot_time, entry
 
 
 # SETTLING

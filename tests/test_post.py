@@ -22,7 +22,7 @@ def uv_gate(time, start, stop):
     return {"v(xdut.xuv.out2)": np.where((time >= start) & (time < stop), 0.2, 3.3)}
 
 
-STEP_ARGS = ["load_step", "--t-end", "200u", "--step", "100u"]
+STEP_ARGS = ["load_step", "--t-end", "200u", "--step", "100u", "--recovery-peak", "40u"]
 
 
 def load_step_run(tmp_path, capsys, gate=None):
@@ -56,6 +56,45 @@ def test_unrecovered_load_step_prints_no_recovery(tmp_path, capsys):
     assert code == 0
     assert figures["undershoot_mv"] == pytest.approx(30, rel=0.01)
     assert "recovery_ratio" not in figures
+
+
+def test_load_step_tail_ending_low_has_no_overshoot(tmp_path, capsys):
+    time = np.linspace(0, 200e-6, 40001)
+    vout = dip(time, 100e-6, 0.030, 5e-6, 0.0) - 0.0005 * (time > 115e-6)
+    converter_run(tmp_path, "load_step", vout, time, uv_gate(time, 100.5e-6, 103.5e-6))
+    code, figures = run(capsys, STEP_ARGS + ["--dir", str(tmp_path)])
+    assert code == 0
+    assert figures["recovery_ratio"] == 0
+    assert "recovery_peak_us" not in figures
+    # the 2 us mean lags the return at 15 us by about 1 us
+    assert 15 < figures["band_entry_us"] < 17
+
+
+def test_load_step_ending_before_the_model_peak_prints_no_recovery(tmp_path, capsys):
+    time = np.linspace(0, 200e-6, 40001)
+    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time,
+                  uv_gate(time, 100.5e-6, 103.5e-6))
+    args = STEP_ARGS[:-1] + ["150u", "--dir", str(tmp_path)]
+    code, figures = run(capsys, args)
+    assert code == 0
+    assert figures["undershoot_mv"] == pytest.approx(30, rel=0.01)
+    assert "recovery_ratio" not in figures
+
+
+def test_truncated_load_step_fails(tmp_path, capsys):
+    time = np.linspace(0, 150e-6, 30001)
+    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time,
+                  uv_gate(time, 100.5e-6, 103.5e-6))
+    code, figures = run(capsys, STEP_ARGS + ["--dir", str(tmp_path)])
+    assert code == 1 and not figures
+
+
+def test_load_step_without_the_model_peak_fails(tmp_path, capsys):
+    time = np.linspace(0, 200e-6, 40001)
+    converter_run(tmp_path, "load_step", dip(time, 100e-6, 0.030, 5e-6, 0.006), time,
+                  uv_gate(time, 100.5e-6, 103.5e-6))
+    code, figures = run(capsys, STEP_ARGS[:-2] + ["--dir", str(tmp_path)])
+    assert code == 1 and not figures
 
 
 def test_load_step_without_uv_gate_fails(tmp_path, capsys):

@@ -133,35 +133,87 @@ def test_no_pulse_fails():
 
 # STEP RESPONSE
 
-def test_load_step_undershoot_and_recovery():
-    time = np.linspace(0, 200e-6, 20001)
-    vout = dip(time, 100e-6, 0.030, 5e-6, 0.006)
-    undershoot, recovery = waveform.step_response(time, vout, 100e-6, -1, 10e-6)
-    assert undershoot == pytest.approx(0.030, rel=0.01)
-    assert recovery == pytest.approx(0.006, rel=0.01)
+STEP = 100e-6
+BAND = 1e-3
+SPAN = 2e-6
 
 
-def test_unrecovered_step_leaves_recovery_undecided():
+def test_load_step_undershoot():
     time = np.linspace(0, 200e-6, 20001)
-    vout = np.minimum(dip(time, 100e-6, 0.030, 5e-6, 0.0), 1.2 - 0.015 * (time > 105e-6))
-    undershoot, recovery = waveform.step_response(time, vout, 100e-6, -1, 10e-6)
+    vout = dip(time, STEP, 0.030, 5e-6, 0.006)
+    level, undershoot, at = waveform.step_response(time, vout, STEP, -1, 10e-6)
+    assert level == pytest.approx(1.2, abs=1e-9)
     assert undershoot == pytest.approx(0.030, rel=0.01)
-    assert recovery is None
+    assert at == pytest.approx(STEP + 5e-6, abs=0.02e-6)
 
 
 def test_swapped_step_is_caught():
     time = np.linspace(0, 200e-6, 20001)
-    vout = 2.4 - dip(time, 100e-6, 0.030, 5e-6, 0.006)
+    vout = 2.4 - dip(time, STEP, 0.030, 5e-6, 0.006)
     with pytest.raises(MeasurementError, match="wrong way"):
-        waveform.step_response(time, vout, 100e-6, -1, 10e-6)
+        waveform.step_response(time, vout, STEP, -1, 10e-6)
 
 
 def test_upward_step_measured_with_its_direction():
     time = np.linspace(0, 200e-6, 20001)
-    vout = 2.4 - dip(time, 100e-6, 0.030, 5e-6, 0.006)
-    rise, recovery = waveform.step_response(time, vout, 100e-6, 1, 10e-6)
+    vout = 2.4 - dip(time, STEP, 0.030, 5e-6, 0.006)
+    _, rise, _ = waveform.step_response(time, vout, STEP, 1, 10e-6)
     assert rise == pytest.approx(0.030, rel=0.01)
-    assert recovery == pytest.approx(0.006, rel=0.01)
+    overshoot, _, _ = waveform.recovery(time, vout, STEP, 1, 10e-6, 40e-6, BAND, SPAN)
+    assert overshoot == pytest.approx(0.006, rel=0.01)
+
+
+# RECOVERY
+
+def test_recovery_overshoot_and_its_time():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = dip(time, STEP, 0.030, 5e-6, 0.006)
+    overshoot, at, entry = waveform.recovery(time, vout, STEP, -1, 10e-6, 40e-6, BAND, SPAN)
+    assert overshoot == pytest.approx(0.006, rel=0.01)
+    # the half-sine peaks 5 tau after the step
+    assert at == pytest.approx(25e-6, abs=0.05e-6)
+    # the 2 us mean leaves the band last as the overshoot falls, 7 tau and about 1 us late
+    assert 34e-6 < entry < 37e-6
+
+
+def test_tail_ending_low_is_decided_with_no_overshoot():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = dip(time, STEP, 0.030, 5e-6, 0.0) - 0.0005 * (time > STEP + 15e-6)
+    overshoot, at, entry = waveform.recovery(time, vout, STEP, -1, 10e-6, 40e-6, BAND, SPAN)
+    assert overshoot == 0.0
+    assert at is None
+    assert 15e-6 < entry < 17e-6
+
+
+def test_overshoot_after_the_band_entry_is_caught():
+    time = np.linspace(0, 300e-6, 30001)
+    late = 0.008 * np.sin(np.pi * np.clip((time - 180e-6) / 40e-6, 0, 1))
+    vout = dip(time, STEP, 0.030, 5e-6, 0.0) + late
+    overshoot, at, entry = waveform.recovery(time, vout, STEP, -1, 10e-6, 150e-6, BAND, SPAN)
+    assert overshoot == pytest.approx(0.008, rel=0.01)
+    assert at == pytest.approx(100e-6, abs=0.05e-6)
+    assert entry > 110e-6
+
+
+def test_run_ending_outside_the_band_is_undecided():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = np.minimum(dip(time, STEP, 0.030, 5e-6, 0.0), 1.2 - 0.015 * (time > 105e-6))
+    with pytest.raises(MeasurementError, match="outside the 1 mV band"):
+        waveform.recovery(time, vout, STEP, -1, 10e-6, 40e-6, BAND, SPAN)
+
+
+def test_run_ending_1_5_mv_low_is_undecided():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = dip(time, STEP, 0.030, 5e-6, 0.0) - 0.0015 * (time > STEP + 15e-6)
+    with pytest.raises(MeasurementError, match="undecided"):
+        waveform.recovery(time, vout, STEP, -1, 10e-6, 40e-6, BAND, SPAN)
+
+
+def test_run_ending_before_the_model_peak_is_undecided():
+    time = np.linspace(0, 200e-6, 20001)
+    vout = dip(time, STEP, 0.030, 5e-6, 0.006)
+    with pytest.raises(MeasurementError, match="before the recovery peak"):
+        waveform.recovery(time, vout, STEP, -1, 10e-6, 120e-6, BAND, SPAN)
 
 
 # SETTLING
