@@ -223,3 +223,108 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
      - rows left without figures after later changes
      - Every later step reruns ``make robustness`` on what it changed.
      - doc/robustness.md, with the date of its run.
+   * - R24
+     - A wind current that stops when FB passes uv_comp's trip leaves C1 a
+       whole trip short, and the 17.6 to 18.2 mV error is left to the slow
+       pole, 230 to 450 us to come within 1 mV.
+     - breaks load_step_recovery or the run budget
+     - The boost follows the amplifier's own error (the drop across R2) and
+       stays enabled until that error crosses zero or falls under about 1 mV
+       at FB, its offset included.
+     - The averaged model's load steps at every corner with offsets opposed
+       (design notes, averaged model in time): with the candidate network no
+       boost current from 0.3 to 3 uA, nor a two-sided, linear or
+       charge-bounded boost, brings the output within 1 mV inside 60 us of the
+       step, so the plan must be revised before the boost is built.
+       load_step_recovery stays listed.
+   * - R25
+     - The slow integrator cannot track the 70 us soft-start, and a boost kept
+       out of soft-start leaves the output within 3% only 250 to 400 us after
+       enable; a 3 uA boost acting from the start holds the output at the OV
+       trip.
+     - breaks startup_settle
+     - The boost is off at the amplifier's output clamp and is sized from the
+       start into 50 mA as well as from the load step.
+     - The averaged model's start into 50 mA with offsets and the soft-start's
+       crossing spread. It shows the case the other way round: comp follows SS
+       volt for volt while C1 holds its charge, so with R1·C1 of 82 us FB runs
+       about 1 V ahead of SS and rests at the OV trip, and uv_comp never trips.
+       A boost that also sources into wind above a second trip settles the
+       start in 70 to 71 us (model). startup_settle and startup_peak on the
+       landed cells are met.
+   * - R26
+     - A load-step run that must settle a trip-sized tail lasts 274 to 487 us,
+       and with the candidate network the window before the step drifts by
+       1.21 mV.
+     - leaves load_step_recovery undecided or breaks CI
+     - Remove the tail (R24), fix the preset first, take each run's length from
+       the model and count its CPU time.
+     - The model's run lengths (landed network: 191 to 219 us, 1,222 us for
+       the six runs; candidate network: undecided, because no case enters the
+       band) and the budget in the README. The preset fix comes with the cells.
+   * - R27
+     - uv_comp's trip is referred to VREF while the loop regulates at VREF plus
+       the amplifier's offset, so at +10 mV of offset FB falls 28 mV before
+       uv_comp acts.
+     - risks load_step_undershoot's margin; false trips
+     - Refer uv_comp to inn and restate its push over the corners.
+     - uv_trip_mismatch (30 fixed-seed samples at tt, 16.6 to 19.5 mV, sigma
+       0.73 mV, referred to VREF on the landed cell) and the model's opposed
+       offsets. The trip referred to inn and uv_opposed_offsets come with the
+       new cell.
+   * - R28
+     - A clock change with FSEL moves the delivered current at fixed vc: 1 to
+       2 MHz at 5 mA dips the output about 24 mV, and 2 to 1 MHz at 50 mA holds
+       it at the OV trip for 76 to 130 us.
+     - an unstated transient beside busy logic
+     - State both in the datasheet, and run them in the model and in a
+       recorded make target.
+     - The averaged model's FSEL cases with the landed network: 1 to 2 MHz at
+       5 mA dips 1.7 to 2.5 mV, 2 to 1 MHz at 50 mA peaks at 1.215 to 1.222 V.
+       ``make fsel-change`` and the datasheet come with the cells.
+   * - R29
+     - A run that ends when FB first enters the 1 mV band leaves the recovery
+       undecided, an overshoot after the band entry is never seen, and a tail
+       that ends low would give a negative ratio.
+     - leaves load_step_recovery undecided, or passes it falsely
+     - Decide when FB ends within 1 mV and the model's peak time has passed;
+       the overshoot is the largest rise above the level after the minimum, or
+       0.
+     - The recovery measurement's tests (tests/test_waveform.py and
+       tests/test_post.py: a tail ending 0.5 mV low gives 0, an overshoot after
+       the band entry is caught, a run ending outside the band, before the peak
+       time or truncated is refused) and load_step_recovery.
+   * - R30
+     - The added runs cost 135 to 170 CPU minutes on top of 520, which takes
+       CI to 86 to 103 minutes before the cost levers are shown to hold.
+     - breaks the 100 minute cap
+     - The levers first, across every deck, every added run counted at the
+       model's length, and the lock's long rows listed first.
+     - KLU and the coil's flux offset in every converter deck, doc/robustness.md,
+       the run table and the budget in the README.
+   * - R31
+     - The sizing asks for uv_comp's 3 sigma offset and the boost's release
+       error, which no run measures.
+     - the boost sized on guesses
+     - uv_trip_mismatch over 30 samples, boost_release at every corner and over
+       30 samples, both fed into the model.
+     - uv_trip_mismatch (sigma 0.73 mV, in the model's opposed offsets).
+       boost_release comes with the boost's cell.
+   * - R32
+     - The boost's current at 20 mV had no limit, while 1 uA settles the start
+       and 3 uA misses it.
+     - a row that cannot fail
+     - boost_current inside the window that the model gives.
+     - The window in the design notes: empty for every boost form tried with
+       the candidate network, so no bound can be set yet. The row comes with
+       the boost's cell.
+   * - R33
+     - The corners would be called closed on four changed cells without
+       rerunning the crossings, and the soft-start ramp already misses its row
+       at three crossings.
+     - corners closed without their crossings
+     - ``make crossings`` on the changed cells, the soft-start's crossing
+       spread in the model's start-up, the soft-start mended or listed.
+     - The model's start-up at 55.2 and 86.6 us of soft-start with the landed
+       network: 82.9 to 120.1 us, 1.235 to 1.270 V. crossings_softstart stays
+       listed, and ``make crossings`` on changed cells comes with them.

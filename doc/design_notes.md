@@ -6,9 +6,10 @@ The Type III network is sized from the averaged small-signal loop, which
 `python3 -m katydid.loop [NETWORK]` evaluates at every corner and operating point
 for cells/type3.spice or another netlist of the network, and prints as the tables
 below. It is a calculation (numpy), not a simulation, and
-its inputs come from the schematic's block benches. The averaged loop model that
-will judge the rows loop_crossover and loop_phase_margin is a separate bench, not
-built yet.
+its inputs come from the schematic's block benches. It shares its board, plant,
+modulator and network with the averaged model in time (katydid/model.py, below).
+The command bench that will judge the rows loop_crossover and loop_phase_margin,
+with inputs from CI's own block runs, is not built yet.
 
 The loop is the product of four parts:
 - The network, solved node by node from cells/type3.spice with each part's value
@@ -227,6 +228,298 @@ needs a change outside the linear network, for example a bounded current that
 uv_comp draws from the summing node inn instead of pushing into vc, so that comp
 itself rises at that current over C1 while fb sits at the trip.
 
+## Averaged model in time
+
+`python3 -m katydid.model [NETWORK]` integrates the large-signal averaged converter
+with scipy's solve_ivp and prints the cases below as tables. It shares the board,
+plant, modulator and network with the loop calculation, which now reads them from
+the same module. Every figure in this section comes from the model unless it is
+marked as a schematic run.
+
+### Equations
+
+The continuous states are the network's node voltages (every node of the type3
+cell except fb and comp), the amplifier's state x, ss, the output capacitor's
+voltage and, in continuous conduction, the coil current.
+
+- Network: C·dv/dt = -G·v + g_fb·FB + c_fb·dFB/dt - g_comp·comp - c_comp·dcomp/dt + i,
+  with G and C taken from the loop calculation's nodal matrices at the corner.
+  i holds uv_comp's push and ov_comp's sink on vc and the boost's draw on wind.
+  The ESR's share of dFB/dt is left out of the coupling through C3 (a few nA).
+- Amplifier: τ·dx/dt = A·(min(VREF, SS) + Vos - inn) - x, τ = A/(2π·GBW),
+  comp = x held between the amplifier's floor and clamp, and x stops at either.
+- Modulator: D = fs·t_reset + (1 - fs·t_reset)·(vc - valley)/Vp, and 0 below the
+  valley, because the switch is on through the reset while vc is above the valley.
+- Discontinuous conduction: the coil's average current per cycle from the peak
+  (VIN - VOUT)·D·T/L with the resistive drops and the Schottky's drop, as in the
+  loop calculation. Continuous conduction:
+  L·di/dt = D·(VIN - R_on·i + V_D) - V_D - R_coil·i - FB.
+  The mode is chosen on the logic grid: DCM turns CCM when the conducting fraction
+  reaches one (or the output is below the diode's drop), CCM turns DCM when the
+  valley i - Δi/2 reaches zero.
+- Output: C·dv/dt = i_coil - i_load, FB = v + ESR·(i_coil - i_load).
+- Soft-start: dss/dt = VREF/T_ss·(1 - 7·clip((ss - FB - V_clamp)/30 mV, 0, 1)).
+  While disabled ss is held at FB above 0.5 V and grounded below, and the
+  control starts 2 us after EN rises.
+- Comparators, the boost's latch and the mode are decided every 0.1 us, and the
+  comparators act 0.2 us after they see FB. uv_comp pushes 2.5 uA into vc while FB
+  lies more than its trip below inn (or below VREF for the landed cell), and ov_comp
+  sinks 30 uA from vc above its trip.
+- Boost: I = I_max·clip((wind - inn)/20 mV, 0, 1) drawn from wind, enabled by
+  uv_comp's trip, held until inn - FB falls under the release error, and off
+  while x sits within 1 mV of the clamp.
+
+We first released the boost on R2's drop. That drop carries C3's
+current whenever FB moves, so at every uv_comp toggle it fell under 1 mV and the
+boost let go 15 us after the step with FB still 16 mV low. The model now releases
+on inn - FB, and R2's drop only shapes the current.
+
+Between decisions the model integrates stretches of up to 5 us with LSODA, ended
+early by FB crossing either trip. A stretch that stalls LSODA after a mode change
+is redone by Radau. A case takes 0.2 to 2 CPU seconds, and the whole command about
+4 minutes on two processes.
+
+### Inputs
+
+| input | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| ramp valley | 0.466 V | 0.393 V | 0.548 V | ramp, `signoff sim`, schematic, 2026-12-24 |
+| amplifier clamp | 1.719 V | 1.750 V | 1.658 V | hand-run ngspice deck of ea alone, .op, schematic, 2026-12-24 |
+| amplifier floor | 37 mV | 27 mV | 55 mV | the same deck |
+| ov trip | 1.2591 V | 1.2500 V | 1.2743 V | ov_trip, whole CI run, schematic, 2026-12-23 |
+| soft-start ramp | 69.4 us | 82.3 us | 58.1 us | softstart, the same CI run |
+| soft-start clamp | 393 mV | 400 mV | 387 mV | softstart, the same CI run |
+| uv trip | 17.9 mV | 17.6 mV | 18.2 mV | uv_trip, `signoff sim`, schematic, 2026-12-24 |
+
+The amplifier's gain and GBW, Vp, the reset and the switch are the loop
+calculation's inputs. The offsets are 3 sigma from fixed-seed mismatch at tt and
+are used at every corner: the amplifier's sigma is 0.908 mV (ea_offset,
+`--samples 30`, schematic, 2026-12-24, offset -2.29 to 1.43 mV, mean -0.17 mV),
+and uv_comp's 0.725 mV (uv_trip, 30 samples, the same day). The soft-start's
+spread at the crossings is 55.2 to 86.6 us (`make crossings`, schematic,
+2026-12-22). The 200 ns comparator delay and the 2 us bias-good wait are the
+plan's figures, since no bench measures them yet.
+
+"Opposed" offsets are taken both ways: FB regulating 2.7 mV high with the uv trip
+2.2 mV deeper, and the reverse.
+
+At fast_hot the amplifier's clamp lies 0.38 V under the ramp's 2.03 V peak, so
+the duty can reach only about 0.73 there. The plan places the clamp just above
+the peak. That is enough for 50 mA, but the start-up's first cycles are limited by it.
+
+### Landed network
+
+With the landed type3 and uv_comp referred to VREF, as in the cells, the model
+predicts the following load steps (5 to 50 mA, 100 ns edge). The transistor run is
+30 us before the step, the later of the recovery peak and the band entry, and
+10 us of margin, at 0.14 to 0.4 CPU minutes a simulated microsecond with the
+2.25 us preset.
+
+| corner | clock | offsets | undershoot | ratio | recovery peak | band entry | transistor run | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 MHz | nominal | 19.0 mV | 0.048 | 152 us | 126 us | 192 us | 27 to 78 |
+| tt | 1 MHz | high, deep | 23.7 mV | 0.053 | 129 us | 142 us | 182 us | 26 to 74 |
+| tt | 1 MHz | low, shallow | 14.3 mV | 0.051 | 187 us | 160 us | 227 us | 32 to 92 |
+| tt | 2 MHz | nominal | 20.0 mV | 0 | none | 172 us | 212 us | 30 to 86 |
+| tt | 2 MHz | high, deep | 23.8 mV | 0 | none | 149 us | 189 us | 27 to 76 |
+| tt | 2 MHz | low, shallow | 18.1 mV | 0 | none | 217 us | 257 us | 36 to 104 |
+| slow_cold | 1 MHz | nominal | 18.6 mV | 0.018 | 164 us | 133 us | 204 us | 29 to 83 |
+| slow_cold | 1 MHz | high, deep | 23.4 mV | 0.017 | 143 us | 113 us | 183 us | 26 to 74 |
+| slow_cold | 1 MHz | low, shallow | 13.8 mV | 0.015 | 213 us | 177 us | 253 us | 36 to 102 |
+| slow_cold | 2 MHz | nominal | 18.8 mV | 0 | none | 179 us | 219 us | 31 to 89 |
+| slow_cold | 2 MHz | high, deep | 23.6 mV | 0 | none | 155 us | 195 us | 28 to 79 |
+| slow_cold | 2 MHz | low, shallow | 14.0 mV | 0 | none | 235 us | 274 us | 39 to 111 |
+| fast_hot | 1 MHz | nominal | 19.5 mV | 0.104 | 142 us | 164 us | 204 us | 29 to 82 |
+| fast_hot | 1 MHz | high, deep | 24.3 mV | 0.102 | 123 us | 149 us | 188 us | 27 to 76 |
+| fast_hot | 1 MHz | low, shallow | 15.5 mV | 0.089 | 176 us | 191 us | 231 us | 33 to 93 |
+| fast_hot | 2 MHz | nominal | 31.5 mV | 0 | none | 151 us | 191 us | 27 to 77 |
+| fast_hot | 2 MHz | high, deep | 32.6 mV | 0 | none | 133 us | 173 us | 24 to 70 |
+| fast_hot | 2 MHz | low, shallow | 30.8 mV | 0 | none | 179 us | 219 us | 31 to 89 |
+
+At 2 MHz the output comes back from below and never rises above its level, so
+the run ends at the band entry. The six nominal runs come to 1,222 us, 173 to
+494 CPU minutes, and the worst of each case's offsets to 1,461 us, 206 to 590 CPU minutes.
+The model agrees with the one transistor load step run to 200 us (tt, landed
+network): ratio 0.048 against 0.047 at 1 MHz, and a band entry of 172 us at 2 MHz
+where the run, 170 us after the step, had not decided. uv_comp holds FB at its
+trip for 72 us at tt and 1 MHz, against 74 us from the loop calculation's hold.
+
+| corner | start: settle, peak (nominal) | start, worst over offsets and soft-start spread | EN glitch: dip, peak, band entry | FSEL 1 to 2 MHz, 5 mA: dip, band entry | FSEL 2 to 1 MHz, 50 mA: peak, band entry |
+|---|---|---|---|---|---|
+| tt | 103.0 us, 1.2566 V | 116.1 us, 1.2634 V | 16.0 mV, 1.2150 V, 77 us | 2.1 mV, 84 us | 1.2190 V, 102 us |
+| slow_cold | 115.2 us, 1.2503 V | 120.1 us, 1.2593 V | 15.9 mV, 1.2208 V, 85 us | 1.7 mV, 78 us | 1.2146 V, 72 us |
+| fast_hot | 93.5 us, 1.2627 V | 115.9 us, 1.2697 V | 16.3 mV, 1.2147 V, 118 us | 2.5 mV, 155 us | 1.2215 V, 110 us |
+
+Every start settles inside 150 us and stays under 1.30 V, but the model's nominal
+peaks (1.250 to 1.263 V) lie above the 1.219 to 1.244 V of the schematic's start-up runs. The
+model leaves out the amplifier's input range, which holds FB near 0.4 V for the
+first 25 us on transistors. The EN glitch never leaves 1.2 V within 3%.
+
+### Boost window
+
+The window was scanned on a grid of 0.3, 0.6, 1, 2 and 3 uA with the candidate
+network (its wind port between R2 and C1), uv_comp referred to inn, a 1 mV
+release and offsets opposed both ways, at every corner. The start-up cases
+include the soft-start's spread at the crossings.
+
+| boost current | starts clean | worst peak over the ov trip | clears the tail in 60 us | worst ratio |
+|---|---|---|---|---|
+| 0.3 uA | no | +21.0 mV | no | 1.03 |
+| 0.6 uA | no | +21.1 mV | no | 1.41 |
+| 1 uA | no | +21.0 mV | no | 1.58 |
+| 2 uA | no | +21.1 mV | no | 2.03 |
+| 3 uA | no | +21.2 mV | no | 2.33 |
+
+No current starts cleanly and none clears the tail, so the model gives no window
+and no release error. A scan at tt with the boost's span at 20, 100 and 400 mV
+(0.3 to 3 uA, nominal offsets) found none either. The ratio falls with the span
+but the band entry stays beyond 150 us.
+
+- **Start-up.** The amplifier drives comp as a non-inverting stage, so comp
+  follows SS volt for volt while C1 holds its charge. Over the soft-start, vc must
+  rise only about 0.33 V while SS rises 1.2 V, so C1 must give up about 0.9 V. It
+  can only do so through R1 at (FB - inn)/(R1·C1), which needs FB about
+  0.9 V·R1·C1/T_ss (about 1 V with the candidate's 82 us) above SS. FB therefore
+  runs ahead of SS and reaches the ov trip near 60 us, and sits at it for the rest
+  of the 250 us run. uv_comp never trips, because FB stays above inn, so a boost
+  that only draws from wind never acts. The design review's R25 assumed FB lagging
+  SS. With the landed network (R1·C1 6.6 us) the same lead is about 80 mV, and the
+  start settles.
+- **Load step.** The boost winds C1 while the DCM plant at 50 mA (pole near
+  1.5 kHz) is still recharging the output, so the integrator overshoots its final
+  charge. At 1 uA the output rises 0.4 to 1.6 times the undershoot above its
+  level, peaks 37 to 105 us after the step, and has not re-entered the 1 mV band
+  by 300 us.
+
+The figures of the candidate network with the plan's 1 uA boost (no boost lies
+inside a window) are:
+
+| corner | undershoot 1 / 2 MHz | ratio 1 / 2 MHz | recovery peak 1 / 2 MHz | band entry | start: settle, peak |
+|---|---|---|---|---|---|
+| tt | 19.3 / 20.3 mV | 1.50 / 0.41 | 87 / 51 us | beyond 300 us | not within 250 us, 1.2800 V |
+| slow_cold | 18.9 / 18.9 mV | 0.80 / 0.49 | 105 / 61 us | beyond 300 us | not within 250 us, 1.2640 V |
+| fast_hot | 19.6 / 24.2 mV | 1.57 / 0.90 | 69 / 37 us | beyond 300 us | not within 250 us, 1.2873 V |
+
+With opposed offsets the undershoot spans 16.7 to 26.0 mV and the ratio 0.37 to
+1.58. The transistor run lengths for the candidate are undecided, because no case
+enters the band within the model's run. The EN glitch peaks at 1.260 to 1.278 V
+and the FSEL changes leave the output outside the 1 mV band at 300 us.
+
+### Not modelled or not run
+
+- The boost's own offset was left at zero, and its release and current
+  characteristic are assumptions until a cell and its boost_release runs exist.
+- The amplifier's input range, the soft-start device's hand-over and the PWM
+  comparator's delay are not in the model.
+- The comparator delay and the bias-good wait are the plan's figures, not runs.
+- No converter run was made, so model_agreement is not checked against a new
+  transistor load step.
+
+### Boost variants with the candidate network
+
+The candidate network (R1·C1 82 us, first zero 1.54 kHz) is kept, and the boost is
+changed around it. Every figure below comes from the averaged model
+(`katydid.model` with the Boost options below, run on fixed grids on 2026-12-24),
+offsets opposed, 1 uA = bound, span = error at which the current saturates. The
+screening cases are the worst ones of the plan's boost: tt 1 MHz and fast_hot 2 MHz
+load steps with FB high and the uv trip deep, and the starts at tt (FB high) and
+fast_hot (FB low, 55.2 us soft-start).
+
+#### Two-sided boost
+
+- I = s·I_max·clip(s·(inn - FB)/span, 0, 1) drawn from wind, with s = +1 from uv_comp's
+  trip below inn and s = -1 from a second trip the uv trip's distance above inn.
+- Held while s·(inn - FB) stays at or above the release, off at the amplifier's clamp.
+
+The grid was 0.3, 1, 3 and 5 uA by 5, 20 and 100 mV by 0.3, 1 and 3 mV (36 points).
+
+| bound | span | starts clean (tt, fast_hot) | worst start settle | tt 1 MHz ratio | fast_hot 2 MHz undershoot, ratio | band entry |
+|---|---|---|---|---|---|---|
+| 0.3 uA | 5 to 100 mV | no, 8 to 11 mV over the ov trip | 107 to 163 us | 0.35 to 1.14 | 33 to 43 mV, 0 to 0.51 | 185 us or beyond 300 us |
+| 1 uA | 5 mV | yes | 86 us | 1.31 to 1.39 | 26.0 mV, 1.30 to 1.32 | beyond 300 us |
+| 1 uA | 20 mV | yes | 71 us | 1.13 to 1.18 | 26.0 mV, 0.94 to 1.02 | beyond 300 us |
+| 1 uA | 100 mV | no, 3.5 mV over | 95 us | 0.90 to 0.92 | 33.7 mV, 0.10 to 0.12 | 209 to 221 us at fast_hot, beyond 300 us at tt |
+| 3 uA | 5 to 100 mV | 100 mV only | 69 us | 0.99 to 1.17 | 27 to 44 mV, 0.64 to 0.99 | beyond 300 us |
+| 5 uA | 5 to 100 mV | 100 mV only | 87 us | 0.94 to 2.20 | 26 to 37 mV, 0.95 to 1.64 | 300 us or beyond |
+
+The second trip mends the start. FB above inn now sources from wind and takes C1's
+0.9 V off in the ramp's time, so at 1 uA and 20 mV both starts settle in 70 to 71 us
+and peak 21 to 25 mV under the ov trip. The release level changes nothing by more
+than a few percent. No point gives a load step that clears. The 1 MHz step still
+overshoots, by 0.35 to 2.2 times its undershoot over the grid and 1.1 to 1.4 times
+at the points that start cleanly. The second trip acts only on the part of the
+overshoot above it, and the output then rings between the two trips (at 1 uA and
+20 mV uv_comp is still tripping 269 us after the step). We found no window.
+
+#### Linear and charge-bounded boosts
+
+- Linear: I = g·(inn - FB) on both sides, bounded at 5 uA. It is a resistor of 1/g
+  in parallel with R1 into C1 while a trip is active, so R1·C1 falls to
+  C1/(1/R1 + g) during the trip (0.43 uS for R1 alone).
+- Charge-bounded: the two-sided 1 uA, 20 mV boost whose draw stops after a charge Q
+  per trip and rearms when the error is back under the release. The source side is
+  left unbounded, because the start needs about 30 pC from wind.
+
+| variant | start tt / fast_hot | tt 1 MHz: ratio, band entry | fast_hot 2 MHz: undershoot, band entry |
+|---|---|---|---|
+| g 1 uS | not settled / 194 us, over the ov trip | 0, beyond 300 us | 51.0 mV, beyond 300 us |
+| g 2 uS | 205 / 146 us, over the ov trip | 0.29, beyond 300 us | 46.2 mV, 256 us |
+| g 5 uS | 116 / 100 us, over the ov trip | 0.64, beyond 300 us | 38.9 mV, 119 us |
+| g 10 uS | 95 / 81 us, 4 mV over | 0.92, beyond 300 us | 33.7 mV, 220 us |
+| g 20 uS | 85 / 73 us | 1.04, beyond 300 us | 29.4 mV, 273 us |
+| Q 7 pC | 70 us (tt) | 0, beyond 300 us | 26.0 mV, beyond 300 us |
+| Q 9 pC | 70 us (tt) | 0.27, beyond 300 us | 26.0 mV, beyond 300 us |
+| Q 11 pC | 70 us (tt) | 1.17, beyond 300 us | 26.0 mV, beyond 300 us |
+
+A gain low enough to damp the 1 MHz step (1 to 2 uS, a boosted R1·C1 of 14 to
+25 us) lets the fast_hot 2 MHz step undershoot 46 to 51 mV and leaves the start
+over the ov trip. A gain that starts cleanly (20 uS or more) overshoots at 1 MHz.
+The charge the draw must deliver is C1 times the rise of vc from 5 to 50 mA, 7.9 to
+12.9 pC over the corners and clocks (0.20 to 0.41 V). Q under it leaves a tail that
+the 82 us integrator cannot clear, and Q at it overshoots, so the bound would have
+to be exact at each corner. We found no window here either.
+
+#### C1 preset at enable
+
+This was not run. A preset changes only the start, and the start already passes
+with the two-sided boost. Every variant above fails on the load step, which no
+preset touches.
+
+#### Transistor runs
+
+No load step of any variant enters the 1 mV band within the 60 us budget, and most
+do not enter it in the model's 300 us. The run lengths are therefore undecided, and
+no CPU figure at 0.14 to 0.4 CPU minutes a simulated microsecond can be given. The
+one decided case near the budget, g 5 uS at fast_hot and 2 MHz (band entry 119 us,
+run at least 159 us, 23 to 65 CPU minutes), undershoots 38.9 mV and so fails anyway.
+
+#### Model options
+
+`Boost` takes `sides` ("draw" or "both"), `upper` (the second trip above inn, or
+the uv trip when None), `sense` ("wind" for R2's drop or "error" for inn - FB) and
+`charge` (C per trip on the draw side, or None). The defaults are the plan's boost.
+With the defaults, `python3 -m katydid.model` prints exactly the tables of the run
+before these options (exit status 1), and `python3 -m pytest -q tests`
+passes with the one strict xfail.
+
+### What the window means for the cells
+
+- No boost of the forms above has a window with the candidate network. The
+  two-sided boost mends the start into 50 mA, but no bound, span, release, gain or
+  charge bound brings the 5 to 50 mA step within 1 mV of its level inside 60 us,
+  and most cases not inside the model's 300 us. The model gives no release error
+  either, because it has no window to hold it.
+- With the landed network and uv_comp as in the cells, the model decides the
+  recovery (ratio 0.048, 0.018 and 0.104 at 1 MHz, 0 at 2 MHz, nominal offsets),
+  and agrees with the one 200 us transistor run at tt (0.047). Those runs must
+  last 191 to 219 us (30 us before the step, the later of the recovery peak and
+  the band entry, and 10 us), 1,222 us for the six, and 173 to 494 CPU minutes at
+  0.14 to 0.4 CPU minutes a simulated microsecond.
+- So the loop rows, which fix R1·C1 near 82 us, and a load step that decides
+  within about 60 us cannot both be had by a current into C1 alone. The cells
+  should not change before the plan is revised (the loop's proportional path, or
+  the run budget for the recovery) and that revision is reviewed.
+
 ## Design failures
 
 ### Error amplifier
@@ -314,6 +607,29 @@ itself rises at that current over C1 while fb sits at the trip.
   measurement now leaves the recovery out when the output has not returned, and
   the row stands in signoff/pending. It needs a longer run or a faster
   integrator, which the loop model should size.
+- **Recovery decided at the end of the run.** Waiting for the output to return
+  to its level leaves a run that ends about 1 mV low undecided, never sees an
+  overshoot that peaks after the output has entered the band, and would give a
+  negative ratio for a tail that ends low. The recovery is now decided when the
+  mean of fb over the last 2 us lies within 1 mV of its level before the step and
+  the run has passed the time at which the model puts the recovery peak
+  (`--recovery-peak`). The overshoot is the largest rise above that level after
+  the minimum, or 0, and the post script also prints the time of that peak and
+  the last entry of fb's 2 us mean into the 1 mV band. Both the undershoot and the
+  overshoot are read from the raw samples, ripple included. The landed runs end
+  20 us after the step, about 15 mV low, so they stay undecided.
+- **The plan's integrator boost has no window.** The plan meant a bounded
+  current drawn from the node between R2 and C1, enabled by uv_comp's trip, to
+  wind the slow integrator of the candidate network through the load step and
+  the start. In the averaged model (averaged model in time, boost window) no
+  current from 0.3 to 3 uA starts into 50 mA cleanly or clears the step's tail
+  in 60 us, and neither do the two-sided, linear or charge-bounded variants.
+  Cause: the boost winds C1 while the DCM plant is still recharging the output,
+  so the integrator overshoots its final charge; and at start-up the output runs
+  about 1 V ahead of the soft-start, so uv_comp never trips and a boost that only
+  draws never acts. Fix: none found inside the plan. The cells keep the landed
+  network, and the choice between the loop's proportional path and a longer
+  recovery run goes back to the plan before any cell changes.
 
 ### Slower loop and the preset
 
@@ -488,6 +804,60 @@ the three changes make the preset-based benches drift.
   alone in this step, because a cure found there counts only once every
   converter run holds it, which costs a whole sign-off run.
 
+### Cost of a converter run
+
+Two levers went into every converter deck on 2026-12-24. KLU (`.option klu` in
+benches/simulator.inc) factors the converter's matrix with far less fill-in than
+Sparse 1.3 at slow_cold. A 1 A DC current source across the board coil's
+inductance (benches/board.inc) offsets the coil's flux, so ngspice's truncation
+test no longer follows the tens of uA of DCM ringing at 1 ns steps between
+switching events. The board's voltages and currents are unchanged, because the
+source and the offset flux circulate inside the coil.
+
+We measured both on the regulation deck (schematic, 2026-12-24). The
+`signoff sim` runs shared the machine with other runs, so their CPU times are
+within about 10%. The hand runs of 15 us with `rusage all` ran four at a time.
+
+| case | run | landed | flux offset | KLU | both |
+|---|---|---|---|---|---|
+| slow_cold, 2 MHz, 50 mA | `signoff sim`, 40 us | 13.8 min | | | 7.5 min |
+| slow_cold, 2 MHz, 5 mA | `signoff sim`, 40 us | 16.3 min | | | 9.2 min |
+| tt, 2 MHz, 5 mA | by hand, 15 us | 190 s | 190 s | 179 s | 174 s |
+| tt, 1 MHz, 5 mA | by hand, 15 us | 116 s | 92 s | | |
+
+- KLU halves the slow_cold runs and gives about 6% at tt. The flux offset cuts
+  the accepted time points at 1 MHz and 5 mA from 27,383 to 21,030 (20% of the
+  CPU) and gives little at 2 MHz, where the coil has almost no quiet time.
+- The regulation error moved by at most 0.007 percentage points (0.08 mV) in
+  these cases (0.0173 against 0.0243 % at tt, 2 MHz, 5 mA).
+- Both count only if every converter deck at every corner finishes under both
+  first steps with its figures within the robustness tolerance (doc/robustness.md).
+  They do: in the robustness run of 2026-12-24 (commit 2f93a34, schematic, the
+  20 ns runs being those of the whole CI run) all 45 converter runs finished
+  under 20 ns and 15 ns, and all 52 pairs agree, the largest moves being
+  efficiency (0.51 percentage points) and load_step_undershoot at slow_cold and
+  1 MHz (0.39 mV). The whole CI run took 44 minutes and 329 CPU minutes, against
+  69 minutes and about 520 before (README, run time).
+- **Large-signal peaks moved.** With the levers, start-up at tt peaks at
+  1.2357 V at 94 us and settles in 64.7 us, where the landed decks gave 1.2391 V
+  and 100.7 us (whole CI runs of commits 59be465 and 2f93a34, schematic). KLU
+  alone moved the peak to 1.2368 V and the settle time to 95.8 us (`signoff sim`,
+  2026-12-24). The peak lies within 0.2 to 3 mV of the band's top at 1.236 V, so
+  the settle time is the first entry into the band when the peak stays under it
+  and the last exit after the peak when it does not. The other peaks of a start
+  moved too: startup_peak at slow_cold by 2.1 mV (1.2440 to 1.2419 V, settle
+  115.8 to 114.8 us), no_load at slow_cold and 1 MHz by 2.1 mV (1.2489 to
+  1.2510 V) and clock_late_peak at slow_cold by 0.9 mV. A change of the first
+  step moved these figures by 0.3 mV or less in the robustness runs of commits
+  19222ea and 2f93a34 (doc/robustness.md holds the later), so 2 to 3 mV is the numerical spread of a start's peak under a change of
+  solver. Every figure of a steady window or a step moved by 0.34 mV or less
+  (load_step_undershoot at slow_cold and 1 MHz, 21.97 to 22.31 mV; regulation by
+  at most 0.008 percentage points), and efficiency from 75.40 to 75.30 %. uv_push_us,
+  which no row judges, moved by up to 1.5 us (5.6 against 7.1 us at tt and 1 MHz,
+  7.2 against 5.7 us at fast_hot and 1 MHz): it sums the moments in the 20 us
+  after the step in which uv_comp pushes while it switches on and off at its
+  trip, and so follows each switching of a comparator at its threshold.
+
 ### Preset state
 
 - **Preset from the typical ramp.** preset.inc set vc from a 1.0 V ramp on a
@@ -579,6 +949,29 @@ fb jumps to about 0.4 V by 15 us, rests there until about 25 us, follows ss to
 1.2 V near 72 us and peaks at 1.237 V, just over the band's top of 1.236 V,
 before it settles (96.8 us printed); lx and gp switch from about 8 us on. vc
 against the ramp and the coil current were not saved in that run.
+
+With KLU and the flux offset (2026-12-24, schematic, tt) we read fb, lx and gp
+of the whole CI run's startup and load_step (1 MHz) runs of commit 2f93a34, and
+reran three of its decks by hand with vc, the ramp and the coil node also saved:
+regulation at 1 MHz and 5 mA, at 2 MHz and 50 mA, and the load step at 1 MHz.
+The coil current was taken as the drop across the coil's 1.48 ohm over that
+resistance, which carries the real current whatever the flux offset.
+- Start-up: fb starts at -0.2 V, rises to about 0.4 V by 12 us, follows ss from
+  about 20 us, reaches the band near 68 us and peaks at 1.2357 V at 93.7 us; lx
+  switches from 3.2 us, and rings in DCM from about 68 us on.
+- Regulation at 2 MHz and 50 mA: vc holds near 0.865 V and crosses the ramp once
+  a cycle; the coil current runs from 4.5 to 98 mA, just inside continuous
+  conduction; fb ripples by 1.0 mV. Its mean over 30 to 40 us is 50.10 mA when
+  summed as backward Euler sums it (each step's current at its end), against the
+  50 mA load and 0.1 mA charging the output; a trapezoidal sum of the same samples
+  gives 51.03 mA, because the steps are long on the coil's ramps.
+- Regulation at 1 MHz and 5 mA: pulses of 43 mA peak, then lx rings about
+  2.7 V peak to peak while the coil current rings by about 3 mA, decaying within
+  the cycle; vc sits at 0.542 V.
+- Load step at 1 MHz: from 30 us vc climbs slowly and uv_comp lifts it to about
+  0.93 V for one to three cycles at a time, six times in the 20 us after the step;
+  the coil current then peaks near 180 to 200 mA, and fb swings between 1.178 and
+  1.189 V, the hold at the trip that the longer runs must outlast.
 
 For the presets and run lengths of backward Euler, fb was read as 2 us means and
 vc and ss as 5 us means from the hand runs of 2026-12-23 (`signoff sim`,
