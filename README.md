@@ -23,54 +23,62 @@ second reference, and bounds both no-load operation and start-up.
 ## Results
 
 Figures from one run of `.ci/run` (`make test`, then `signoff run
-signoff/katydid_buck.toml`) on a clean clone of commit 59be465 with an empty
-HOME on 2026-12-23, all from the schematic (no block is drawn yet), at the
+signoff/katydid_buck.toml`) on a clean clone of commit 2f93a34 with an empty
+HOME on 2026-12-24, all from the schematic (no block is drawn yet), at the
 locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
-fast_hot (ff, 3.6 V, 125 C, bcs passives). That run ended in SIGNOFF OPEN, so
-every item that failed is in signoff/pending, and every converter run finished
-under the one set of simulator settings (below). A second run of `.ci/run` on a
-clean clone of commit 19222ea (2026-12-23, same circuits and decks) printed the
-same figures to every digit, ended in SIGNOFF OPEN with exit 0, and took 74
-minutes; its CPU total was not sampled.
+fast_hot (ff, 3.6 V, 125 C, bcs passives). That run ended in SIGNOFF OPEN with
+exit 0, so every item that failed is in signoff/pending, and every converter run
+finished on its first try under the one set of simulator settings (below).
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| regulation_typical, regulation (error, 4 runs a corner) | 3 % max | 0.017 to 0.120 % | 0.061 to 0.157 % | 0.056 to 0.355 % | met |
+| regulation_typical, regulation (error, 4 runs a corner) | 3 % max | 0.024 to 0.119 % | 0.057 to 0.158 % | 0.056 to 0.355 % | met |
 | regulation_mismatch (ea_offset, 30 samples at tt) | 3 % max | 0.004 to 0.191 % | | | met |
-| load_step_undershoot (1 and 2 MHz) | 40 mV max | 23.0, 21.4 mV | 22.0, 20.8 mV | 21.4, 18.3 mV | met |
+| load_step_undershoot (1 and 2 MHz) | 40 mV max | 23.0, 21.5 mV | 22.3, 20.8 mV | 21.4, 18.3 mV | met |
 | load_step_recovery | 0.30 max | undecided | undecided | undecided | pending |
-| uv_comp push after the load step (uv_push_us) | | 7.1, 7.8 us | 5.1, 5.7 us | 5.7, 7.8 us | printed |
-| line_step (5 and 50 mA) | 40 mV max | 6.9, 12.7 mV | 8.9, 12.6 mV | 5.8, 13.5 mV | met |
-| no_load peak (1 and 2 MHz) | 1.30 V max | 1.260, 1.258 V | 1.249, 1.249 V | 1.253, 1.243 V | met |
-| startup_settle | 150 us max | 100.7 us | 115.8 us | 56.3 us | met |
-| startup_peak | 1.30 V max | 1.239 V | 1.244 V | 1.219 V | met |
+| uv_comp push after the load step (uv_push_us, 1 and 2 MHz) | | 5.6, 7.9 us | 4.8, 5.3 us | 7.2, 7.8 us | printed |
+| line_step (5 and 50 mA) | 40 mV max | 7.1, 12.7 mV | 8.8, 12.5 mV | 5.9, 13.5 mV | met |
+| no_load peak (1 and 2 MHz) | 1.30 V max | 1.260, 1.258 V | 1.251, 1.249 V | 1.253, 1.243 V | met |
+| startup_settle | 150 us max | 64.7 us | 114.8 us | 56.3 us | met |
+| startup_peak | 1.30 V max | 1.236 V | 1.242 V | 1.219 V | met |
 | controller_current (1 and 2 MHz) | 1.2 mA max | 0.354, 0.374 mA | | | met |
-| efficiency (stretch, 30 mA, 1 MHz) | 75 % min | 75.4 % | | | met |
+| efficiency (stretch, 30 mA, 1 MHz) | 75 % min | 75.3 % | | | met |
 | ov_trip_corners | 1.24 to 1.28 V | 1.2591 V | 1.2500 V | 1.2743 V | met |
 | ov_trip (30 samples at tt) | 1.24 to 1.28 V | 1.2582 to 1.2602 V | | | met |
 | ea_phase_margin | 60 deg min | 89.0 deg | 88.4 deg | 76.8 deg | met |
 | bias_startup | 10 us max | 0.031 us | 0.033 us | 0.033 us | met |
 | ramp_fsel | 0.95 to 1.05 | 0.989 | 0.983 | 0.993 | met |
 | line_rejection, loop_crossover, loop_phase_margin, model_agreement | | | | | model not built |
-| clock_late_peak (own) | 1.30 V max | 1.264 V | 1.250 V | 1.281 V | met |
+| clock_late_peak (own) | 1.30 V max | 1.265 V | 1.251 V | 1.281 V | met |
 | reenable_peak (own) | 1.30 V max | 1.200 V | 1.200 V | 1.200 V | met |
 | uv_trip_offset (own) | 15 to 20 mV | 17.9 mV | 17.6 mV | 18.2 mV | met |
+| uv_trip_mismatch (own, 30 samples at tt) | 15 to 20 mV | 16.6 to 19.5 mV | | | met |
 | switch_resistance (own) | 1 ohm max | 0.48 ohm | 0.61 ohm | 0.43 ohm | met |
 | softstart_ramp (own) | 57 to 85 us | 69.4 us | 82.3 us | 58.1 us | met |
 | softstart_clamp (own) | 280 to 500 mV | 393 mV | 400 mV | 387 mV | met |
 
-"undecided" means that the output had not returned to its level before the step
-by the end of the run, 20 us after the step. It sits 15 to 20 mV low while
-uv_comp switches on and off at its trip, and the integrator has not caught up,
-so no recovery overshoot exists yet to measure, and the measurement prints no
-recovery_ratio.
+"undecided" means that the recovery measurement refused to decide: the runs end
+20 us after the step with the output 15 to 20 mV low, while uv_comp switches on
+and off at its trip and the integrator has not caught up. The measurement
+decides only once fb ends the run within 1 mV of its level before the step and
+the run has passed the averaged model's time of the recovery peak (164 us after
+the step, given to the post script as `--recovery-peak`), so these runs print no
+recovery_ratio, and the row fails and stays listed. uv_comp's push is printed by
+each load-step run (uv_push_us) and judged by no row.
 
-The regulation figures are much smaller than those of the earlier runs (0.82 to
-1.57% at slow_cold and fast_hot), because those runs read the settling from a
-preset made for the typical ramp (design notes, preset state). Every steady
-window now drifts by at most 0.73 mV.
+uv_trip_mismatch spans 16.6 to 19.5 mV over its 30 samples (sigma 0.73 mV). The
+amplifier's own offset over ea_offset's 30 samples is -2.29 to 1.43 mV (sigma
+0.91 mV), read from the hand run of ea_offset with `--samples 30` (`signoff sim`,
+schematic, 2026-12-24), since the CI run prints only the regulation error those
+samples give. These are the offsets that the averaged model opposes.
 
-Other figures of the same run:
+start-up at tt settles in 64.7 us, against 100.7 us before KLU and the flux
+offset went in: its peak lies within a few mV of the band's top at 1.236 V, and
+moved from 1.239 V to 1.236 V with the solver (design notes, cost of a converter
+run).
+
+Other figures of the same run (the block figures are those of block benches,
+which the converter's simulator settings do not touch):
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -79,8 +87,8 @@ Other figures of the same run:
 | ramp reset pulse | 25.9 ns | 31.6 ns | 20.9 ns |
 | UVLO rising, falling | 2.707 V, 2.556 V | 2.707 V, 2.553 V | 2.706 V, 2.560 V |
 | enable after EN (bias-good and delay) | 2.16 us | 2.61 us | 1.79 us |
-| shortest switch pulse at 2 MHz, 5 mA | 68.5 ns | 77.9 ns | 60.7 ns |
-| largest switch VDS over all converter runs | 4.24 V | 4.06 V | 4.40 V |
+| shortest switch pulse at 2 MHz, 5 mA | 68.1 ns | 78.2 ns | 60.7 ns |
+| largest switch VDS over all converter runs | 4.18 V | 4.06 V | 4.40 V |
 
 The switch sees up to 4.40 V across drain and source (clock_late at fast_hot),
 above the 3.3 V that the kit states for sg13_hv devices. No cascode is used yet. Vp at fast_hot is 49%
@@ -91,59 +99,97 @@ budget. Both come from R·C spread and leave ramp_fsel met.
 
 `make startup-cases` runs the VIN ramp, which is too long for the CI budget:
 VIN from 0 to the supply in 300 us with EN tied to it and no load, for 400 us.
-Its run on 2026-12-23 (commit 59be465, schematic) gave 1.260, 1.249 and
-1.242 V at tt, slow_cold and fast_hot for vin_ramp_peak (1.30 V at most), and
+Its run on 2026-12-24 (commit 2f93a34, schematic, as part of `make robustness`)
+gave 1.260, 1.249 and 1.242 V at tt, slow_cold and fast_hot for vin_ramp_peak
+(1.30 V at most), the same to 0.01 mV as before KLU and the flux offset, and
 ended in SIGNOFF PASS of benches/startup_cases.toml. The output stays at 0 V
 until UVLO releases, follows soft-start, and peaks 320 to 358 us into the run.
-The runs took 13 to 22 CPU minutes.
+The runs took 10.5 to 12.6 CPU minutes (13 to 22 before).
 
 ## Simulation
 
 Every converter deck includes benches/simulator.inc, which sets backward Euler
-integration (`method=gear maxord=1`), and takes the first step of tran from the
-configuration's `first_step` (20 ns). Trapezoidal and second-order gear
-integration stopped converter runs with 'timestep too small', and the stops moved
-with any small change (design notes, converter simulation; the simulator's notes
-in the tool notes). Block benches keep their own settings.
+integration (`method=gear maxord=1`) and the KLU solver, and takes the first step
+of tran from the configuration's `first_step` (20 ns). Trapezoidal and
+second-order gear integration stopped converter runs with 'timestep too small',
+and the stops moved with any small change (design notes, converter simulation;
+the simulator's notes in the tool notes). Block benches keep their own settings.
+The board model carries a 1 A DC current across the coil's inductance alone,
+which leaves the board's voltages and currents unchanged and keeps ngspice from
+following the coil's DCM ringing at 1 ns steps (design notes, cost of a converter
+run).
 
 The decks that start regulating measure their own corner's ramp in a 2.25 us
 first run and restart from a vc set on that ramp. A window that must be steady
 fails when fb moves by more than 1 mV across it. `make robustness` reruns every
 converter deck at every corner with a first step of 15 ns and writes both
-figures of every row side by side in doc/robustness.md. Its run on 2026-12-23
-(commit 19222ea, schematic, the VIN ramp cases included) finished all 45
-converter runs, and all 52 pairs of figures agree within 1 mV, 1 us or 3%; the
-largest moves are efficiency (75.40 and 75.91 %) and clock_late_peak at
-fast_hot (0.27 mV); every other figure moved by at most 0.14 mV or 0.04 us.
+figures of every row side by side in doc/robustness.md. Its run on 2026-12-24
+(commit 2f93a34, schematic, the VIN ramp cases included, the 20 ns runs being
+those of the CI run above) finished all 45 converter runs under both first steps,
+and all 52 pairs of figures agree within 1 mV, 1 us or 3%. The largest moves are
+efficiency (75.30 and 75.81 %), load_step_undershoot at slow_cold and 1 MHz
+(0.39 mV) and clock_late_peak at fast_hot (0.29 mV); every other figure moved by
+at most 0.15 mV, 0.02 us or 0.007 percentage points of regulation error. The 15 ns
+runs took 317 CPU minutes (42 runs, read from /proc every 5 s).
 
 ## Run time
 
-The CI run above took 69 minutes on 8 cores, 4116 s of them in the sign-off, and
-about 520 CPU minutes in all (read from `ps` every 10 s); the second run, on
-commit 19222ea, took 74 minutes. The 30
-minute aim is not met (ci_time in signoff/pending). signoff starts the runs in
-the order of the rows, so the start-up runs at slow_cold begin after about 30
-others.
+The CI run above took 44 minutes on 8 cores (2,632 s of them in the spec and faults checks) and
+329 CPU minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`),
+against 69 minutes and about 520 CPU minutes in the run of commit 59be465
+(2026-12-23), before KLU and the flux offset on the coil. The 30 minute aim is
+not met (ci_time in signoff/pending). The CPU of each converter run was read from
+/proc every 5 s while it ran; "before" is the run of commit 59be465, read from `ps`
+every 10 s.
 
-| bench | simulated a run | runs | CPU minutes a run |
-|---|---|---|---|
-| regulation | 2.25 + 40 us | 12 | 4.9 to 17.5 |
-| load_step | 2.25 + 50 us | 6 | 6.9 to 19.1 |
-| line_step | 2.25 + 80 us | 6 | 14.5 to 28.6 |
-| no_load | 125 us | 6 | 9.1 to 30.6 |
-| startup | 140 us | 3 | 13.3 to 22.7 |
-| iq | 2.25 + 40 us | 2 | 5.0, 8.8 |
-| efficiency | 2.25 + 40 us | 1 | 4.6 |
-| clock_late (own row) | 160 us | 3 | 4.5 to 8.4 |
-| reenable (own row) | 2.25 + 130 us | 3 | 4.7 to 7.4 |
-| block benches (60 of them mismatch samples) and fault runs | | 81 and 6 | under 1 each |
+| bench | simulated a run | runs | CPU minutes a run, before | after |
+|---|---|---|---|---|
+| regulation | 2.25 + 40 us | 12 | 4.9 to 17.5 | 3.4 to 7.6 |
+| load_step | 2.25 + 50 us | 6 | 6.9 to 19.1 | 4.1 to 9.3 |
+| line_step | 2.25 + 80 us | 6 | 14.5 to 28.6 | 11.5 to 13.8 |
+| no_load | 125 us | 6 | 9.1 to 30.6 | 7.8 to 17.0 |
+| startup | 140 us | 3 | 13.3 to 22.7 | 10.9 to 11.4 |
+| iq | 2.25 + 40 us | 2 | 5.0, 8.8 | 3.5, 7.2 |
+| efficiency | 2.25 + 40 us | 1 | 4.6 | 3.8 |
+| clock_late (own row) | 160 us | 3 | 4.5 to 8.4 | 3.1 to 3.4 |
+| reenable (own row) | 2.25 + 130 us | 3 | 4.7 to 7.4 | 3.3 to 3.7 |
+| block benches (90 of them mismatch samples) and fault runs | | 111 and 6 | under 1 each | under 1 each |
 
 That is 42 converter runs and 3,490 simulated microseconds. The costliest runs
-are those at 2 MHz and slow_cold, where backward Euler takes 0.2 to 0.4 CPU
-minutes a simulated microsecond. Each bench's `minutes` in the configuration was
-set after this run to twice its costliest run here.
+per simulated microsecond are now those at 2 MHz, 0.14 to 0.18 CPU minutes a
+microsecond, against 0.2 to 0.4 at 2 MHz and slow_cold before, where Sparse 1.3
+factored the matrix badly. Each bench's `minutes` in the configuration is twice
+its costliest run before, and was left there.
 
 "+ 2.25" is the first run that measures the ramp.
+
+### The next step's runs
+
+The next step adds longer load steps, uv_opposed_offsets and reenable_load. They
+were counted at the lengths the averaged model gives for the landed network (design
+notes, averaged model in time), which is the only network with a decided recovery
+there: 30 us before the event (8 us for reenable_load, which reads no level
+before it, as the reenable deck drops EN 3 us into its run), the later of the
+recovery peak and the entry into the 1 mV band, and 10 us of margin, each after
+the 2.25 us preset. Each run's CPU
+is its length times the rate of this CI run's load step at the same corner and
+clock: 0.079, 0.088 and 0.090 CPU minutes a microsecond at 1 MHz (tt, slow_cold,
+fast_hot), and 0.176, 0.178 and 0.168 at 2 MHz. (The CPU columns of the design
+notes' tables use the 0.14 to 0.4 of the decks before KLU and the flux offset.)
+
+| runs | lengths | CPU minutes |
+|---|---|---|
+| load_step, six runs at the model's lengths (replacing today's 52.25 us) | 192, 204, 204 us at 1 MHz; 212, 219, 191 us at 2 MHz | 161.6, of which 120.9 added |
+| uv_opposed_offsets, 1 MHz, amplifier low and uv trip shallow (the longer sign) | 253 us at slow_cold, 231 us at fast_hot | 43.5 |
+| reenable_load, EN low for 1 us under 50 mA at 1 MHz, 8 us before | 95, 103, 136 us | 29.3 |
+
+That adds 194 CPU minutes to this run's 329, 522 in all. Scaled by CPU from this
+run's 44 minutes, CI would take about 70 minutes, under the 100 minute bound.
+The scaling assumes that the longest run, the load step at slow_cold and 2 MHz
+(about 39 CPU minutes), starts early enough to finish before the rest; the lock
+starts the load steps among the first rows. With the candidate network and a
+boost the model decides no recovery, so runs of that network have no counted
+length yet (design notes, boost window).
 
 ## Running it
 
@@ -153,7 +199,13 @@ Two commands set up a fresh machine and run everything:
     make test       # pytest, the pending list, then `signoff run` on every configuration
 
 `make sim BENCH=load_step CORNER=tt` runs one bench at one corner while designing.
-`python3 -m katydid.loop` prints the loop calculation of the design notes
+`python3 -m katydid.model [NETWORK]` runs the averaged model in time (design
+notes, averaged model in time) for cells/type3.spice or NETWORK: the load steps
+with opposed offsets, the start into 50 mA, the EN glitch and the FSEL changes at
+every corner, then the search for the integrator boost's window on the candidate
+network (tests/cases/type3_candidate.spice, or NETWORK where it has the wind
+port). It takes about 4 minutes on two cores, exits with 1 while the window is
+empty, which it is, and with 2 on a missing or garbled input. `python3 -m katydid.loop` prints the loop calculation of the design notes
 (crossover, phase margin and load-step recovery time at every corner and
 operating point) for cells/type3.spice, or for another netlist of the network
 given as its argument; it exits with 1 while a loop row is missed, which it is
@@ -178,7 +230,7 @@ expected on the machine.
 |---|---|
 | cells/ | one subcircuit a block, and the top level katydid_buck.spice |
 | benches/ | ngspice decks, the board model (board.inc), the converter's simulator settings, the preset settled state and the configurations run outside CI |
-| katydid/ | waveform measurements run as the benches' post scripts, and the robustness comparison |
-| tests/ | pytest tests of the measurements, test inputs and the planted faults |
+| katydid/ | waveform measurements run as the benches' post scripts, the robustness comparison, the loop calculation and the averaged model in time |
+| tests/ | pytest tests of the measurements and the models, test inputs (the candidate network among them) and the planted faults |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | doc/ | design notes, the design review table and the robustness run |
