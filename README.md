@@ -24,7 +24,10 @@ second reference, and bounds both no-load operation and start-up.
 
 Figures from one run of `.ci/run` (`make test`, then `signoff run
 signoff/katydid_buck.toml`) on a clean clone of commit 2f93a34 with an empty
-HOME on 2026-12-24, all from the schematic (no block is drawn yet), at the
+HOME on 2026-12-24 (2f93a34 was not kept: the machine was shut down before it
+landed, and its circuits, decks and scripts were committed again as c1d4352 to
+de01cac; whether those are the same file for file was not checked, as 2f93a34 is
+gone), all from the schematic (no block is drawn yet), at the
 locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
 fast_hot (ff, 3.6 V, 125 C, bcs passives). That run ended in SIGNOFF OPEN with
 exit 0, so every item that failed is in signoff/pending, and every converter run

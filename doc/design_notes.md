@@ -351,7 +351,8 @@ trip for 72 us at tt and 1 MHz, against 74 us from the loop calculation's hold.
 | fast_hot | 93.5 us, 1.2627 V | 115.9 us, 1.2697 V | 16.3 mV, 1.2147 V, 118 us | 2.5 mV, 155 us | 1.2215 V, 110 us |
 
 Every start settles inside 150 us and stays under 1.30 V, but the model's nominal
-peaks (1.250 to 1.263 V) lie above the 1.219 to 1.244 V of the schematic's start-up runs. The
+peaks (1.250 to 1.263 V) lie above the 1.219 to 1.242 V of the schematic's start-up runs (startup_peak,
+whole CI run of commit 2f93a34). The
 model leaves out the amplifier's input range, which holds FB near 0.4 V for the
 first 25 us on transistors. The EN glitch never leaves 1.2 V within 3%.
 
@@ -832,8 +833,8 @@ within about 10%. The hand runs of 15 us with `rusage all` ran four at a time.
   these cases (0.0173 against 0.0243 % at tt, 2 MHz, 5 mA).
 - Both count only if every converter deck at every corner finishes under both
   first steps with its figures within the robustness tolerance (doc/robustness.md).
-  They do: in the robustness run of 2026-12-24 (commit 2f93a34, schematic, the
-  20 ns runs being those of the whole CI run) all 45 converter runs finished
+  They do: in the robustness run of 2026-12-24 (commit 2f93a34, which was not kept: README, results;
+  schematic, the 20 ns runs being those of the whole CI run) all 45 converter runs finished
   under 20 ns and 15 ns, and all 52 pairs agree, the largest moves being
   efficiency (0.51 percentage points) and load_step_undershoot at slow_cold and
   1 MHz (0.39 mV). The whole CI run took 44 minutes and 329 CPU minutes, against
