@@ -23,15 +23,18 @@ second reference, and bounds both no-load operation and start-up.
 ## Results
 
 Figures from one run of `.ci/run` (`make test`, then `signoff run
-signoff/katydid_buck.toml`) on a clean clone of commit 2f93a34 with an empty
-HOME on 2026-12-24 (2f93a34 was not kept: the machine was shut down before it
-landed, and its circuits, decks and scripts were committed again as c1d4352 to
-de01cac; whether those are the same file for file was not checked, as 2f93a34 is
-gone), all from the schematic (no block is drawn yet), at the
+signoff/katydid_buck.toml`) on a clean clone of commit de01cac with an empty
+HOME on 2026-12-25, all from the schematic (no block is drawn yet), at the
 locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
 fast_hot (ff, 3.6 V, 125 C, bcs passives). That run ended in SIGNOFF OPEN with
 exit 0, so every item that failed is in signoff/pending, and every converter run
 finished on its first try under the one set of simulator settings (below).
+Every figure of the two tables below was compared, cell by cell, with that run's
+values.csv and run logs, and is the same to the printed digits as in the earlier
+run of 2026-12-24 on commit 2f93a34, which first gave them. 2f93a34 was not kept:
+the machine was shut down before it landed, and its circuits, decks and scripts
+were committed again as c1d4352 to de01cac. Whether those are the same file for
+file was not checked, as 2f93a34 is gone; the figures agree.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -137,30 +140,36 @@ runs took 317 CPU minutes (42 runs, read from /proc every 5 s).
 
 ## Run time
 
-The CI run above took 44 minutes on 8 cores (2,632 s of them in the spec and faults checks) and
-329 CPU minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`),
-against 69 minutes and about 520 CPU minutes in the run of commit 59be465
-(2026-12-23), before KLU and the flux offset on the coil. The 30 minute aim is
-not met (ci_time in signoff/pending). The CPU of each converter run was read from
-/proc every 5 s while it ran; "before" is the run of commit 59be465, read from `ps`
+Two runs of the same decks give the cost of today's CI. The run of commit
+2f93a34 on 2026-12-24 (results, above) took 44 minutes on 8 cores (2,632 s of
+them in the spec and faults checks) and 329 CPU minutes (user and system time of
+`.ci/run`, from `/usr/bin/time -v`), against 69 minutes and about 520 CPU minutes
+in the run of commit 59be465 (2026-12-23), before KLU and the flux offset on the
+coil. The run of commit de01cac on 2026-12-25, which gave the same figures, took
+64.5 minutes (3,815 s in the spec check) and 483 CPU minutes (28,901 s user, 93 s
+system): the ends of each converter bench's range, and the total (483 against
+329), are 1.35 to 1.64 times those of 2026-12-24. As the decks and their figures agree, the difference lies with the
+machine, whose speed was not measured. The 30 minute aim is met by neither run
+(ci_time in signoff/pending). The CPU of each converter run was read from /proc
+every 5 s while it ran; "before" is the run of commit 59be465, read from `ps`
 every 10 s.
 
-| bench | simulated a run | runs | CPU minutes a run, before | after |
-|---|---|---|---|---|
-| regulation | 2.25 + 40 us | 12 | 4.9 to 17.5 | 3.4 to 7.6 |
-| load_step | 2.25 + 50 us | 6 | 6.9 to 19.1 | 4.1 to 9.3 |
-| line_step | 2.25 + 80 us | 6 | 14.5 to 28.6 | 11.5 to 13.8 |
-| no_load | 125 us | 6 | 9.1 to 30.6 | 7.8 to 17.0 |
-| startup | 140 us | 3 | 13.3 to 22.7 | 10.9 to 11.4 |
-| iq | 2.25 + 40 us | 2 | 5.0, 8.8 | 3.5, 7.2 |
-| efficiency | 2.25 + 40 us | 1 | 4.6 | 3.8 |
-| clock_late (own row) | 160 us | 3 | 4.5 to 8.4 | 3.1 to 3.4 |
-| reenable (own row) | 2.25 + 130 us | 3 | 4.7 to 7.4 | 3.3 to 3.7 |
-| block benches (90 of them mismatch samples) and fault runs | | 111 and 6 | under 1 each | under 1 each |
+| bench | simulated a run | runs | CPU minutes a run, before (59be465) | after (2f93a34) | after (de01cac, 2026-12-25) |
+|---|---|---|---|---|---|
+| regulation | 2.25 + 40 us | 12 | 4.9 to 17.5 | 3.4 to 7.6 | 4.7 to 10.4 |
+| load_step | 2.25 + 50 us | 6 | 6.9 to 19.1 | 4.1 to 9.3 | 6.3 to 12.8 |
+| line_step | 2.25 + 80 us | 6 | 14.5 to 28.6 | 11.5 to 13.8 | 18.5 to 22.6 |
+| no_load | 125 us | 6 | 9.1 to 30.6 | 7.8 to 17.0 | 10.9 to 27.3 |
+| startup | 140 us | 3 | 13.3 to 22.7 | 10.9 to 11.4 | 15.4 to 16.9 |
+| iq | 2.25 + 40 us | 2 | 5.0, 8.8 | 3.5, 7.2 | 5.2, 10.4 |
+| efficiency | 2.25 + 40 us | 1 | 4.6 | 3.8 | 5.3 |
+| clock_late (own row) | 160 us | 3 | 4.5 to 8.4 | 3.1 to 3.4 | 4.2 to 4.7 |
+| reenable (own row) | 2.25 + 130 us | 3 | 4.7 to 7.4 | 3.3 to 3.7 | 5.0 to 5.4 |
+| block benches (90 of them mismatch samples) and fault runs | | 111 and 6 | under 1 each | under 1 each | under 1 each |
 
 That is 42 converter runs and 3,490 simulated microseconds. The costliest runs
 per simulated microsecond are now those at 2 MHz, 0.14 to 0.18 CPU minutes a
-microsecond, against 0.2 to 0.4 at 2 MHz and slow_cold before, where Sparse 1.3
+microsecond in the run of 2f93a34 (0.18 to 0.25 in that of de01cac), against 0.2 to 0.4 at 2 MHz and slow_cold before, where Sparse 1.3
 factored the matrix badly. Each bench's `minutes` in the configuration is twice
 its costliest run before, and was left there.
 
@@ -175,8 +184,8 @@ there: 30 us before the event (8 us for reenable_load, which reads no level
 before it, as the reenable deck drops EN 3 us into its run), the later of the
 recovery peak and the entry into the 1 mV band, and 10 us of margin, each after
 the 2.25 us preset. Each run's CPU
-is its length times the rate of this CI run's load step at the same corner and
-clock: 0.079, 0.088 and 0.090 CPU minutes a microsecond at 1 MHz (tt, slow_cold,
+is its length times the rate of the load step at the same corner and clock in
+the run of 2f93a34: 0.079, 0.088 and 0.090 CPU minutes a microsecond at 1 MHz (tt, slow_cold,
 fast_hot), and 0.176, 0.178 and 0.168 at 2 MHz. (The CPU columns of the design
 notes' tables use the 0.14 to 0.4 of the decks before KLU and the flux offset.)
 
@@ -186,13 +195,22 @@ notes' tables use the 0.14 to 0.4 of the decks before KLU and the flux offset.)
 | uv_opposed_offsets, 1 MHz, amplifier low and uv trip shallow (the longer sign) | 253 us at slow_cold, 231 us at fast_hot | 43.5 |
 | reenable_load, EN low for 1 us under 50 mA at 1 MHz, 8 us before | 95, 103, 136 us | 29.3 |
 
-That adds 194 CPU minutes to this run's 329, 522 in all. Scaled by CPU from this
+That adds 194 CPU minutes to that run's 329, 522 in all. Scaled by CPU from that
 run's 44 minutes, CI would take about 70 minutes, under the 100 minute bound.
 The scaling assumes that the longest run, the load step at slow_cold and 2 MHz
 (about 39 CPU minutes), starts early enough to finish before the rest; the lock
 starts the load steps among the first rows. With the candidate network and a
 boost the model decides no recovery, so runs of that network have no counted
 length yet (design notes, boost window).
+
+At the rates of the run of de01cac on 2026-12-25 (0.126, 0.130 and 0.121 CPU
+minutes a microsecond at 1 MHz, 0.232, 0.245 and 0.216 at 2 MHz, from its load
+steps), the same runs cost 222 CPU minutes for the six load steps (166 added),
+61 for uv_opposed_offsets and 43 for reenable_load: 270 added to that run's 483,
+753 in all. Scaled from its 64.5 minutes, CI would take about 100 minutes, at the
+100 minute bound, and the load step at slow_cold and 2 MHz would take about 54
+CPU minutes alone. On a machine as slow as that day's, the next step's runs do
+not fit under the bound with margin unless something else is cut.
 
 ## Running it
 

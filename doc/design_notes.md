@@ -838,7 +838,9 @@ within about 10%. The hand runs of 15 us with `rusage all` ran four at a time.
   under 20 ns and 15 ns, and all 52 pairs agree, the largest moves being
   efficiency (0.51 percentage points) and load_step_undershoot at slow_cold and
   1 MHz (0.39 mV). The whole CI run took 44 minutes and 329 CPU minutes, against
-  69 minutes and about 520 before (README, run time).
+  69 minutes and about 520 before (README, run time). The run of the same decks
+  at commit de01cac on 2026-12-25 gave the same figures in 64.5 minutes and 483
+  CPU minutes on a slower machine.
 - **Large-signal peaks moved.** With the levers, start-up at tt peaks at
   1.2357 V at 94 us and settles in 64.7 us, where the landed decks gave 1.2391 V
   and 100.7 us (whole CI runs of commits 59be465 and 2f93a34, schematic). KLU
