@@ -105,12 +105,15 @@ budget. Both come from R·C spread and leave ramp_fsel met.
 
 `make startup-cases` runs the VIN ramp, which is too long for the CI budget:
 VIN from 0 to the supply in 300 us with EN tied to it and no load, for 400 us.
-Its run on 2026-12-24 (commit 2f93a34, schematic, as part of `make robustness`)
-gave 1.260, 1.249 and 1.242 V at tt, slow_cold and fast_hot for vin_ramp_peak
-(1.30 V at most), the same to 0.01 mV as before KLU and the flux offset, and
-ended in SIGNOFF PASS of benches/startup_cases.toml. The output stays at 0 V
-until UVLO releases, follows soft-start, and peaks 320 to 358 us into the run.
-The runs took 10.5 to 12.6 CPU minutes (13 to 22 before).
+Its runs on 2026-12-24 (commit 2f93a34) and on 2026-12-25 (commit 5fed15d,
+whose circuits and decks are those of de01cac), schematic, as part of `make
+robustness`, both gave 1.260, 1.249 and 1.242 V at tt, slow_cold and fast_hot for
+vin_ramp_peak (1.30 V at most), the same to 0.01 mV as before KLU and the flux
+offset, and ended in SIGNOFF PASS of benches/startup_cases.toml. The output stays
+at 0 V until UVLO releases, follows soft-start, and peaks 320 to 358 us into the
+run (read from the run of 2026-12-24; the later run prints no peak time). The runs
+took 10.5 to 12.6 CPU minutes on 2026-12-24 and 13.7 to 16.2 on 2026-12-25 (13 to
+22 before).
 
 ## Simulation
 
@@ -129,14 +132,17 @@ The decks that start regulating measure their own corner's ramp in a 2.25 us
 first run and restart from a vc set on that ramp. A window that must be steady
 fails when fb moves by more than 1 mV across it. `make robustness` reruns every
 converter deck at every corner with a first step of 15 ns and writes both
-figures of every row side by side in doc/robustness.md. Its run on 2026-12-24
-(commit 2f93a34, schematic, the VIN ramp cases included, the 20 ns runs being
-those of the CI run above) finished all 45 converter runs under both first steps,
-and all 52 pairs of figures agree within 1 mV, 1 us or 3%. The largest moves are
+figures of every row side by side in doc/robustness.md. Its runs on 2026-12-24
+(commit 2f93a34) and on 2026-12-25 (commit 5fed15d, which differs from de01cac in
+docs alone, the 20 ns runs being those of the CI run of de01cac above), schematic,
+the VIN ramp cases included, each finished all 45 converter runs under both first
+steps, gave the same figures to the printed digits, and found all 52 pairs of
+figures within 1 mV, 1 us or 3%. The largest moves are
 efficiency (75.30 and 75.81 %), load_step_undershoot at slow_cold and 1 MHz
 (0.39 mV) and clock_late_peak at fast_hot (0.29 mV); every other figure moved by
 at most 0.15 mV, 0.02 us or 0.007 percentage points of regulation error. The 15 ns
-runs took 317 CPU minutes (42 runs, read from /proc every 5 s).
+runs took 317 CPU minutes on 2026-12-24 and 441 on 2026-12-25 (42 runs, read from
+/proc every 5 s).
 
 ## Run time
 

@@ -837,7 +837,8 @@ within about 10%. The hand runs of 15 us with `rusage all` ran four at a time.
   schematic, the 20 ns runs being those of the whole CI run) all 45 converter runs finished
   under 20 ns and 15 ns, and all 52 pairs agree, the largest moves being
   efficiency (0.51 percentage points) and load_step_undershoot at slow_cold and
-  1 MHz (0.39 mV). The whole CI run took 44 minutes and 329 CPU minutes, against
+  1 MHz (0.39 mV). The robustness run of 2026-12-25 (commit 5fed15d, whose circuits
+  and decks are those of de01cac) gave the same figures to the printed digits. The whole CI run took 44 minutes and 329 CPU minutes, against
   69 minutes and about 520 before (README, run time). The run of the same decks
   at commit de01cac on 2026-12-25 gave the same figures in 64.5 minutes and 483
   CPU minutes on a slower machine.
@@ -852,7 +853,7 @@ within about 10%. The hand runs of 15 us with `rusage all` ran four at a time.
   115.8 to 114.8 us), no_load at slow_cold and 1 MHz by 2.1 mV (1.2489 to
   1.2510 V) and clock_late_peak at slow_cold by 0.9 mV. A change of the first
   step moved these figures by 0.3 mV or less in the robustness runs of commits
-  19222ea and 2f93a34 (doc/robustness.md holds the later), so 2 to 3 mV is the numerical spread of a start's peak under a change of
+  19222ea and 2f93a34 (doc/robustness.md holds the rerun of 2026-12-25, with 2f93a34's figures), so 2 to 3 mV is the numerical spread of a start's peak under a change of
   solver. Every figure of a steady window or a step moved by 0.34 mV or less
   (load_step_undershoot at slow_cold and 1 MHz, 21.97 to 22.31 mV; regulation by
   at most 0.008 percentage points), and efficiency from 75.40 to 75.30 %. uv_push_us,
@@ -954,7 +955,8 @@ before it settles (96.8 us printed); lx and gp switch from about 8 us on. vc
 against the ramp and the coil current were not saved in that run.
 
 With KLU and the flux offset (2026-12-24, schematic, tt) we read fb, lx and gp
-of the whole CI run's startup and load_step (1 MHz) runs of commit 2f93a34, and
+of the whole CI run's startup and load_step (1 MHz) runs of commit 2f93a34 (a
+commit that was not kept; README, results), and
 reran three of its decks by hand with vc, the ramp and the coil node also saved:
 regulation at 1 MHz and 5 mA, at 2 MHz and 50 mA, and the load step at 1 MHz.
 The coil current was taken as the drop across the coil's 1.48 ohm over that
