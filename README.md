@@ -146,19 +146,20 @@ runs took 317 CPU minutes on 2026-12-24 and 441 on 2026-12-25 (42 runs, read fro
 
 ## Run time
 
-Two runs of the same decks give the cost of today's CI. The run of commit
-2f93a34 on 2026-12-24 (results, above) took 44 minutes on 8 cores (2,632 s of
-them in the spec and faults checks) and 329 CPU minutes (user and system time of
-`.ci/run`, from `/usr/bin/time -v`), against 69 minutes and about 520 CPU minutes
-in the run of commit 59be465 (2026-12-23), before KLU and the flux offset on the
-coil. The run of commit de01cac on 2026-12-25, which gave the same figures, took
-64.5 minutes (3,815 s in the spec check) and 483 CPU minutes (28,901 s user, 93 s
-system): the ends of each converter bench's range, and the total (483 against
-329), are 1.35 to 1.64 times those of 2026-12-24. As the decks and their figures agree, the difference lies with the
-machine, whose speed was not measured. The 30 minute aim is met by neither run
-(ci_time in signoff/pending). The CPU of each converter run was read from /proc
-every 5 s while it ran; "before" is the run of commit 59be465, read from `ps`
-every 10 s.
+Two runs, which gave the same figures, give the cost of today's CI. The run of
+commit 2f93a34 on 2026-12-24 (its figures are those of the results above) took
+44 minutes on 8 cores (2,632 s of them in the spec and faults checks) and 329
+CPU minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`),
+against 69 minutes and about 520 CPU minutes in the run of commit 59be465
+(2026-12-23), before KLU and the flux offset on the coil. The run of commit
+de01cac on 2026-12-25 took 64.5 minutes (3,849 s in the spec and faults checks)
+and 483 CPU minutes (28,901 s user, 93 s system): the ends of each converter
+bench's range, and the total (483 against 329), are 1.35 to 1.64 times those of
+2026-12-24. As the figures agree to the printed digits, the difference most
+likely lies with the machine, whose speed was not measured. The 30 minute aim is
+met by neither run (ci_time in signoff/pending). The CPU of each converter run
+was read from /proc every 5 s while it ran; "before" is the run of commit
+59be465, read from `ps` every 10 s.
 
 | bench | simulated a run | runs | CPU minutes a run, before (59be465) | after (2f93a34) | after (de01cac, 2026-12-25) |
 |---|---|---|---|---|---|
@@ -175,8 +176,9 @@ every 10 s.
 
 That is 42 converter runs and 3,490 simulated microseconds. The costliest runs
 per simulated microsecond are now those at 2 MHz, 0.14 to 0.18 CPU minutes a
-microsecond in the run of 2f93a34 (0.18 to 0.25 in that of de01cac), against 0.2 to 0.4 at 2 MHz and slow_cold before, where Sparse 1.3
-factored the matrix badly. Each bench's `minutes` in the configuration is twice
+microsecond in the run of 2f93a34 (0.18 to 0.25 in that of de01cac), against
+0.2 to 0.4 at 2 MHz and slow_cold before, where Sparse 1.3 factored the matrix
+badly. Each bench's `minutes` in the configuration is twice
 its costliest run before, and was left there.
 
 "+ 2.25" is the first run that measures the ramp.
@@ -191,8 +193,8 @@ before it, as the reenable deck drops EN 3 us into its run), the later of the
 recovery peak and the entry into the 1 mV band, and 10 us of margin, each after
 the 2.25 us preset. Each run's CPU
 is its length times the rate of the load step at the same corner and clock in
-the run of 2f93a34: 0.079, 0.088 and 0.090 CPU minutes a microsecond at 1 MHz (tt, slow_cold,
-fast_hot), and 0.176, 0.178 and 0.168 at 2 MHz. (The CPU columns of the design
+the run of 2f93a34: 0.079, 0.088 and 0.090 CPU minutes a microsecond at 1 MHz
+(tt, slow_cold, fast_hot), and 0.176, 0.178 and 0.168 at 2 MHz. (The CPU columns of the design
 notes' tables use the 0.14 to 0.4 of the decks before KLU and the flux offset.)
 
 | runs | lengths | CPU minutes |

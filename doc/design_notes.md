@@ -351,8 +351,8 @@ trip for 72 us at tt and 1 MHz, against 74 us from the loop calculation's hold.
 | fast_hot | 93.5 us, 1.2627 V | 115.9 us, 1.2697 V | 16.3 mV, 1.2147 V, 118 us | 2.5 mV, 155 us | 1.2215 V, 110 us |
 
 Every start settles inside 150 us and stays under 1.30 V, but the model's nominal
-peaks (1.250 to 1.263 V) lie above the 1.219 to 1.242 V of the schematic's start-up runs (startup_peak,
-whole CI run of commit 2f93a34). The
+peaks (1.250 to 1.263 V) lie above the 1.219 to 1.242 V of the schematic's
+start-up runs (startup_peak, whole CI runs of commits 2f93a34 and de01cac). The
 model leaves out the amplifier's input range, which holds FB near 0.4 V for the
 first 25 us on transistors. The EN glitch never leaves 1.2 V within 3%.
 
@@ -837,11 +837,13 @@ within about 10%. The hand runs of 15 us with `rusage all` ran four at a time.
   schematic, the 20 ns runs being those of the whole CI run) all 45 converter runs finished
   under 20 ns and 15 ns, and all 52 pairs agree, the largest moves being
   efficiency (0.51 percentage points) and load_step_undershoot at slow_cold and
-  1 MHz (0.39 mV). The robustness run of 2026-12-25 (commit 5fed15d, whose circuits
-  and decks are those of de01cac) gave the same figures to the printed digits. The whole CI run took 44 minutes and 329 CPU minutes, against
-  69 minutes and about 520 before (README, run time). The run of the same decks
-  at commit de01cac on 2026-12-25 gave the same figures in 64.5 minutes and 483
-  CPU minutes on a slower machine.
+  1 MHz (0.39 mV). The robustness run of 2026-12-25 (commit 5fed15d, whose
+  circuits and decks are those of de01cac) gave the same figures to the printed
+  digits. The whole CI run took 44 minutes and 329 CPU minutes, against 69
+  minutes and about 520 before (README, run time). The CI run of commit de01cac
+  on 2026-12-25 gave the same figures in 64.5 minutes and 483 CPU minutes, 1.35
+  to 1.64 times the CPU of each bench's runs on 2026-12-24; the machine's speed
+  was not measured.
 - **Large-signal peaks moved.** With the levers, start-up at tt peaks at
   1.2357 V at 94 us and settles in 64.7 us, where the landed decks gave 1.2391 V
   and 100.7 us (whole CI runs of commits 59be465 and 2f93a34, schematic). KLU
@@ -853,7 +855,8 @@ within about 10%. The hand runs of 15 us with `rusage all` ran four at a time.
   115.8 to 114.8 us), no_load at slow_cold and 1 MHz by 2.1 mV (1.2489 to
   1.2510 V) and clock_late_peak at slow_cold by 0.9 mV. A change of the first
   step moved these figures by 0.3 mV or less in the robustness runs of commits
-  19222ea and 2f93a34 (doc/robustness.md holds the rerun of 2026-12-25, with 2f93a34's figures), so 2 to 3 mV is the numerical spread of a start's peak under a change of
+  19222ea and 2f93a34 (doc/robustness.md holds the rerun of 2026-12-25, with
+  2f93a34's figures), so 2 to 3 mV is the numerical spread of a start's peak under a change of
   solver. Every figure of a steady window or a step moved by 0.34 mV or less
   (load_step_undershoot at slow_cold and 1 MHz, 21.97 to 22.31 mV; regulation by
   at most 0.008 percentage points), and efficiency from 75.40 to 75.30 %. uv_push_us,
