@@ -1,5 +1,6 @@
 """Small-signal loop of the converter at every corner and operating point."""
 
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from katydid.model import (CLOCKS, CORNERS, CPU_MINUTES_PER_US, CROSSOVER_LIMIT, LOADS, MARGIN_LIMIT,
+from katydid.model import (CLOCKS, CORNERS, CROSSINGS, CPU_MINUTES_PER_US, CROSSOVER_LIMIT, LOADS, MARGIN_LIMIT,
                            MODULATOR_DELAY, NETWORK, PRESET_TIME, SETTLE_BAND, STEP_TIME, Corner, Network,
                            Plant, Stage, ccm_plant, dcm_plant, diode_drop, plant, positive, read_network)
 
@@ -131,9 +132,13 @@ def recovery(corner, clock, text):
 
 # TABLES
 
-def loop_rows(text):
+GBW_LOW = 0.8  # the amplifier's GBW under which the rows must still hold
+
+
+def loop_rows(text, corners=CORNERS + CROSSINGS, gbw_scale=1.0):
     rows = []
-    for corner in CORNERS:
+    for corner in corners:
+        corner = dataclasses.replace(corner, gbw=corner.gbw * gbw_scale)
         for clock in CLOCKS:
             for load in LOADS:
                 here = point(corner, clock, load, text)

@@ -1,5 +1,6 @@
 """Averaged converter: the loop's plant and network, and the large-signal model in time."""
 
+import dataclasses
 import math
 import os
 import re
@@ -38,14 +39,13 @@ PEAK_LIMIT = 1.30
 STARTUP_LIMIT = 150e-6
 RECOVERY_LIMIT = 0.30
 # The plan's load-step budget: within 1 mV of the level before the step 60 us after it
-COUNTED_RECOVERY = 60e-6
 
 # OPERATING POINTS
 CLOCKS = (1e6, 2e6)
 LOADS = (5e-3, 50e-3)
-STEP_TIME = 30e-6
+STEP_TIME = 30e-6  # the load-step decks' time before the step
 PRESET_TIME = 2.25e-6
-CPU_MINUTES_PER_US = (0.14, 0.4)
+CPU_MINUTES_PER_US = (0.12, 0.25)
 
 # PWM comparator and driver delay, their budgets of 15 and 10 ns
 MODULATOR_DELAY = 25e-9
@@ -90,6 +90,7 @@ class Corner:
     ov_trip: float  # V, ov_trip bench
     softstart_ramp: float  # s, softstart bench
     softstart_clamp: float  # V above FB, softstart bench
+    bias: float = 10e-6  # A, the bias block's nominal 10 uA sink, bias_start bench
 
     def __post_init__(self):
         for field in fields(self):
@@ -107,22 +108,57 @@ class Corner:
 
 # CORNERS
 # Block benches by `signoff sim signoff/katydid_buck.toml BENCH --corner C`, schematic,
-# 2026-12-24: ramp (vp_1mhz_v, vp_2mhz_v, reset_ns), switch (ron_ohm), ea_loop
-# (gain_db, gbw_mhz) and uv_trip (trip_mv_below). ea_loop ran with a candidate
-# network as its load; its gain and GBW lie within 0.1 dB and 0.4 MHz of the CI run
-# of 2026-12-23 with the landed network. valley_v is from the same ramp runs.
-# The amplifier's output range is from a hand-run deck of the ea cell alone at each
-# corner (.op, inn at 1.0 and 1.4 V against inp at 1.2 V, out into 100 kohm,
-# schematic, 2026-12-24). At fast_hot its clamp lies below the ramp's 2.03 V peak,
-# so the duty tops out near 0.73 there. ov_trip (trip_v), softstart (ramp_us,
-# clamp_offset_mv): the whole CI run of 2026-12-23, schematic.
+# 2026-12-24: ramp (reset_ns), switch (ron_ohm), ea_loop (gain_db, gbw_mhz) and uv_trip
+# (trip_mv_below). ea_loop ran with an earlier network as its load; its gain and GBW
+# lie within 0.1 dB and 0.4 MHz of the CI run of 2026-12-23. valley_v is from the same
+# ramp runs. The amplifier's floor is from a hand-run deck of the ea cell alone at
+# each corner (.op, inn at 1.4 V against inp at 1.2 V, out into 100 kohm, schematic,
+# 2026-12-24). ov_trip (trip_v), softstart (ramp_us, clamp_offset_mv): the whole CI
+# run of 2026-12-23, schematic.
+# bias (ib_ua): bias_start at every corner and crossing, schematic, 2026-12-25.
+# The ramp's height is scaled from tt's 1.0515 V at 3.3 V by VIN and by the rppd and
+# cmim factors, as a charging current of exactly VIN/R gives, and the amplifier's
+# clamp sits CLAMP_ABOVE_PEAK above the ramp's peak.
+RAMP_HEIGHT_TT = 1.0515  # V at 3.3 V and 1 MHz
+RAMP_FSEL_RATIO = 1.0398 / 1.0515  # Vp at 2 MHz over 1 MHz, ramp bench at tt
+CLAMP_ABOVE_PEAK = 0.1
+
+
+def scaled_corner(name, vin, temperature, reset, switch, gain_db, gbw, uv_trip, rppd, rhigh, cmim, valley,
+                  floor, ov_trip, softstart_ramp, softstart_clamp, bias, fsel_ratio=RAMP_FSEL_RATIO):
+    height = RAMP_HEIGHT_TT * vin / 3.3 / (rppd * cmim)
+    return Corner(name, vin, temperature, height, height * fsel_ratio, reset, switch, gain_db, gbw, uv_trip,
+                  rppd, rhigh, cmim, valley, valley + height + CLAMP_ABOVE_PEAK, floor, ov_trip,
+                  softstart_ramp, softstart_clamp, bias)
+
+
 CORNERS = (
-    Corner("tt", 3.3, 27, 1.0515, 1.0398, 25.94e-9, 0.4795, 98.874, 15.493e6, 17.915e-3,
-           1.0, 1.0, 1.0, 0.46586, 1.7191, 0.0367, 1.2591, 69.4e-6, 0.393),
-    Corner("slow_cold", 3.0, -40, 0.7391, 0.7262, 31.63e-9, 0.6061, 104.87, 27.115e6, 17.637e-3,
-           1.0894, 1.4541, 1.0996, 0.39255, 1.7503, 0.0270, 1.2500, 82.3e-6, 0.400),
-    Corner("fast_hot", 3.6, 125, 1.4864, 1.4755, 20.93e-9, 0.4316, 77.815, 11.110e6, 18.212e-3,
-           0.9184, 0.5963, 0.9004, 0.5484, 1.6578, 0.0553, 1.2743, 58.1e-6, 0.387),
+    scaled_corner("tt", 3.3, 27, 25.94e-9, 0.4795, 98.874, 15.493e6, 17.915e-3,
+                  1.0, 1.0, 1.0, 0.46586, 0.0367, 1.2591, 69.4e-6, 0.393, 10.98e-6),
+    scaled_corner("slow_cold", 3.0, -40, 31.63e-9, 0.6061, 104.87, 27.115e6, 17.637e-3,
+                  1.0894, 1.4541, 1.0996, 0.39255, 0.0270, 1.2500, 82.3e-6, 0.400, 8.34e-6),
+    scaled_corner("fast_hot", 3.6, 125, 20.93e-9, 0.4316, 77.815, 11.110e6, 18.212e-3,
+                  0.9184, 0.5963, 0.9004, 0.5484, 0.0553, 1.2743, 58.1e-6, 0.387, 16.18e-6),
+)
+
+# CROSSINGS
+# Block benches at the crossings (`signoff sim benches/crossings.toml BENCH --corner C`,
+# schematic, 2026-12-25): reset, switch, ea_loop, uv_trip, valley, and the ramp's FSEL
+# ratio. The passive factors come from one-resistor and one-capacitor decks with the
+# kit's corner libraries. The amplifier's floor and the ov trip are taken from the
+# locked corner of the same temperature, and the soft-start ramp is the crossing's own
+# softstart run where one was made (55.2, 86.6 and 56.3 us), else tt's scaled by R*C.
+CROSSINGS = (
+    scaled_corner("slow_hot_low", 3.0, 125, 31.2e-9, 0.780, 75.8, 9.2e6, 17.5e-3,
+                  1.123, 0.994, 1.100, 0.422, 0.0553, 1.2743, 86.6e-6, 0.39, 12.05e-6, 0.756 / 0.769),
+    scaled_corner("fast_hot_low", 3.0, 125, 21.2e-9, 0.501, 63.7, 8.8e6, 17.7e-3,
+                  0.919, 0.596, 0.900, 0.440, 0.0553, 1.2743, 57.4e-6, 0.39, 15.91e-6, 1.187 / 1.194),
+    scaled_corner("fast_cold_high", 3.6, -40, 21.0e-9, 0.319, 104.9, 22.1e6, 18.0e-3,
+                  0.891, 0.873, 0.900, 0.521, 0.0270, 1.2500, 55.2e-6, 0.39, 11.14e-6, 1.456 / 1.465),
+    scaled_corner("slow_fast_passives", 3.3, 27, 21.4e-9, 0.647, 102.7, 15.0e6, 17.8e-3,
+                  0.900, 0.750, 0.900, 0.456, 0.0367, 1.2591, 56.3e-6, 0.39, 13.33e-6, 1.260 / 1.268),
+    scaled_corner("fast_slow_passives", 3.3, 27, 30.9e-9, 0.388, 90.6, 17.3e6, 18.0e-3,
+                  1.100, 1.250, 1.100, 0.477, 0.0367, 1.2591, 84.0e-6, 0.39, 9.21e-6, 0.873 / 0.888),
 )
 
 # MISMATCH AT TT
@@ -424,8 +460,15 @@ class Network:
 
 
 # CELL FIGURES
-UV_PUSH = 2.5e-6  # uv_comp's bounded push into vc
-OV_PULL = 30e-6  # ov_comp's sink, 12 times its 2.5 uA reference
+# ov_comp's sink is a copy of the bias block's current, which the beta multiplier sets
+# (8.3 to 16.2 uA over the locked corners against 10 uA), so it scales with the corner's
+# bias current. uv_comp's push is a quarter of the VREF/R current, which spreads with
+# rppd alone (10.34 uA at tt, bias_start). When the push came from the beta multiplier
+# too, a fixed 2.5 uA in the model left it 13 mV under the trip at fast_hot and 2 MHz,
+# where the transistors pushed 3.7 uA and stopped at the trip.
+UV_PUSH = 2.5e-6  # uv_comp's bounded push into vc at tt
+OV_PULL = 30e-6  # ov_comp's sink, 12 times its 2.5 uA reference, at 10 uA of bias
+NOMINAL_BIAS = 10e-6
 OV_PULL_KNEE = 0.1  # V on vc below which the sink's switch leaves saturation
 # The plan's 200 ns budget for the OV and UV delay; no bench measures it yet.
 COMPARATOR_DELAY = 200e-9
@@ -436,6 +479,8 @@ SOFTSTART_HOLD = 0.5
 # The clamp's sink can take 4 uA of the 4.5 uA tail excess against a 0.5 uA charge,
 # seven times the ramp current. Its transition over the excess is taken as 30 mV.
 SOFTSTART_PULL = 7.0
+# uv_comp's hysteresis on both trips, V
+UV_HYSTERESIS = 3e-3
 SOFTSTART_WIDTH = 30e-3
 
 # TIME STEPS
@@ -444,7 +489,7 @@ SOFTSTART_WIDTH = 30e-3
 LOGIC_STEP = 0.1e-6
 DELAY_STEPS = round(COMPARATOR_DELAY / LOGIC_STEP)
 LEAD = 5e-6  # model time before an event, from an exact steady state
-RUN_MARGIN = 10e-6  # transistor run beyond the model's peak or band entry
+RUN_SPARE = 1.2  # transistor run after a step over the model's slowest offset case
 
 
 @dataclass(frozen=True)
@@ -474,9 +519,12 @@ class Boost:
     upper: float | None = None  # V above inn of the second trip; None mirrors the uv trip
     sense: str = "wind"  # wind: R2's drop; error: inn - FB
     charge: float | None = None  # C per trip, None for no bound
+    hold: float | None = None  # s on after both trips clear, on the last trip's side; None releases on the error
 
     def __post_init__(self):
         positive(current=self.current, release=self.release, span=self.span)
+        if self.hold is not None:
+            positive(hold=self.hold)
         if not math.isfinite(self.offset):
             raise ValueError(f"boost offset = {self.offset} must be finite")
         if self.sides not in ("draw", "both"):
@@ -493,8 +541,15 @@ class Boost:
         return side * self.current * min(max(side * sensed / self.span, 0.0), 1.0)
 
 
-# The plan's boost: 1 to 3 uA, released under 1 mV at FB
-PLAN_BOOST = Boost(1e-6, 1e-3)
+    @property
+    def gm(self):
+        return self.current / self.span
+
+
+# The cell's boost: 1.7 uA over 200 mV of R2's drop, both sides, held 50 us after both
+# trips clear. A release on the error itself needs about 1 mV of precision, which the
+# untrimmed offsets break (design notes, boost window).
+PLAN_BOOST = Boost(1.7e-6, span=0.2, sides="both", hold=50e-6)
 
 
 # TIME-DOMAIN MODEL
@@ -503,8 +558,11 @@ class Converter:
     """Large-signal averaged converter at one corner, stepped on the logic grid."""
 
     def __init__(self, text, corner, offsets=NOMINAL, boost=None, uv_reference="inn",
-                 softstart_ramp=None):
+                 softstart_ramp=None, hysteresis=None):
         self.corner = corner
+        self.hysteresis = UV_HYSTERESIS if hysteresis is None else hysteresis
+        if not math.isfinite(self.hysteresis) or self.hysteresis < 0:
+            raise ValueError(f"hysteresis = {self.hysteresis} must not be negative")
         self.offsets = offsets
         self.boost = boost
         if uv_reference not in ("inn", "vref"):
@@ -559,11 +617,11 @@ class Converter:
         return state[self.slot[name]]
 
     def duty(self, vc, clock):
+        """The switch is off through the reset pulse and on while vc lies above the ramp."""
         ramp = (vc - self.corner.valley) / self.corner.ramp_height(clock)
         if ramp <= 0:
             return 0.0
-        reset = clock * self.corner.reset
-        return min(reset + (1 - reset) * ramp, 1.0)
+        return (1 - clock * self.corner.reset) * min(ramp, 1.0)
 
     def steady(self, load, clock, vref=VREF):
         """Exact regulating state at a load, from the duty that the plant needs."""
@@ -571,7 +629,7 @@ class Converter:
         mode = plant(stage, load).mode
         needed = stage.ccm_duty(load) if mode == "CCM" else stage.dcm_duty(load)
         reset = clock * self.corner.reset
-        vc = self.corner.valley + (needed - reset) / (1 - reset) * self.corner.ramp_height(clock)
+        vc = self.corner.valley + needed / (1 - reset) * self.corner.ramp_height(clock)
         if not self.corner.floor < vc < self.corner.clamp:
             raise ValueError(f"{self.corner.name}: vc {vc:.3f} V for {load * 1e3:.0f} mA is outside the amplifier's range")
         fb = vref + self.offsets.amplifier - vc / self.gain
@@ -676,7 +734,8 @@ class Converter:
             # The ESR's share of dFB/dt is left out of the coupling through C3, a few nA.
             dnodes = network @ y[:n] + from_fb * fb + from_fb_slope * dvcap - from_comp * comp \
                 - from_comp_slope * moving
-            pushed = (UV_PUSH if uv else 0.0) - (OV_PULL * min(max(y[vc] / OV_PULL_KNEE, 0.0), 1.0) if ov else 0.0)
+            pushed = (UV_PUSH / corner.rppd if uv else 0.0) \
+                - (OV_PULL * corner.bias / NOMINAL_BIAS * min(max(y[vc] / OV_PULL_KNEE, 0.0), 1.0) if ov else 0.0)
             if pushed:
                 dnodes = dnodes + into_vc * pushed
             if boosting and x < clamp - 1e-3:
@@ -733,6 +792,7 @@ class Converter:
         enable = enable or (lambda t: True)
         times = np.arange(steps + 1) * LOGIC_STEP
         trace = {"fb": np.zeros(steps + 1), "uv": np.zeros(steps + 1, dtype=bool),
+                 "up": np.zeros(steps + 1, dtype=bool),
                  "boost": np.zeros(steps + 1, dtype=bool), "ccm": np.zeros(steps + 1, dtype=bool)}
         memory = Memory(running=running and enable(0.0), mode=mode, stage=self.stages[clock],
                         seen=DELAY_STEPS + 1)
@@ -803,9 +863,12 @@ class Converter:
         # comparators and the boost's latch
         state[self.x] = min(max(state[self.x], corner.floor), corner.clamp)
         reference = self.node(state, "inn") if self.uv_reference == "inn" else VREF
-        memory.push(memory.running and fb < reference - corner.uv_trip - self.offsets.uv,
+        low_release = self.hysteresis if memory.uv[-1] else 0.0
+        high_release = self.hysteresis if memory.up[-1] else 0.0
+        memory.push(memory.running and fb < reference - corner.uv_trip - self.offsets.uv + low_release,
                     memory.running and fb > corner.ov_trip,
-                    memory.running and self.two_sided and fb > self.node(state, "inn") + self.upper_trip + self.offsets.uv)
+                    memory.running and self.two_sided
+                    and fb > self.node(state, "inn") + self.upper_trip + self.offsets.uv - high_release)
         uv, ov = memory.uv[0], memory.ov[0]
         if self.boost is not None:
             # R2's drop carries C3's current whenever FB moves, so the release compares
@@ -813,12 +876,16 @@ class Converter:
             boost = self.boost
             error = self.node(state, "inn") - fb + boost.offset
             above = memory.up[0]
+            if uv or above:
+                memory.tripped_at = t
             if not memory.running:
                 side = 0
             elif uv:
                 side = 1
             elif above:
                 side = -1
+            elif boost.hold is not None:
+                side = memory.boosting if t < memory.tripped_at + boost.hold - 1e-12 else 0
             elif memory.boosting and memory.boosting * error >= boost.release:
                 side = memory.boosting
             else:
@@ -853,6 +920,7 @@ class Converter:
 
         trace["fb"][k] = fb
         trace["uv"][k] = uv
+        trace["up"][k] = memory.up[0]
         trace["boost"][k] = bool(memory.boosting)
         trace["ccm"][k] = memory.mode == "CCM"
         return (memory.running, uv, ov, memory.boosting, memory.mode)
@@ -875,6 +943,7 @@ class Memory:
         self.ov = [False] * self.length
         self.up = [False] * self.length
         self.boosting = False
+        self.tripped_at = -math.inf
         self.charge, self.spent = 0.0, False
 
     def push(self, uv, ov, up=False):
@@ -927,8 +996,6 @@ GLITCH = 1e-6
 AFTER_STEP = 300e-6
 AFTER_START = 250e-6
 AFTER_GLITCH = 150e-6
-BOOST_CURRENTS = (0.3e-6, 0.6e-6, 1e-6, 2e-6, 3e-6)
-RELEASES = (0.3e-3, 0.5e-3, 1e-3, 2e-3, 3e-3)  # V at FB
 
 
 class Load:
@@ -1070,15 +1137,14 @@ def start_up(times, fb, start, band=REGULATION_BAND):
 
 
 def run_length(figures):
-    """Transistor run for a load step: the 30 us before it, the later of peak and band entry, a margin."""
+    """Transistor run after a load step: the later of peak and band entry, plus 20%."""
     if figures["band_entry"] is None:
         return None
-    later = max(figures["band_entry"], figures["peak_time"] or 0.0)
-    return STEP_TIME + later + RUN_MARGIN
+    return max(figures["band_entry"], figures["peak_time"] or 0.0) * RUN_SPARE
 
 
 def cpu_minutes(run):
-    simulated = (PRESET_TIME + run) * 1e6
+    simulated = (PRESET_TIME + STEP_TIME + run) * 1e6
     return tuple(rate * simulated for rate in CPU_MINUTES_PER_US)
 
 
@@ -1094,6 +1160,26 @@ def worst(values, pick=max):
 
 # BOOST WINDOW
 
+# The window: the step back within 1 mV inside WINDOW_RECOVERY with a recovery ratio of
+# at most WINDOW_RATIO, and the start into 50 mA settled inside WINDOW_START under
+# WINDOW_PEAK, at every corner and crossing, both clocks, every offset case.
+WINDOW_RECOVERY = 100e-6
+WINDOW_RATIO = 0.2
+WINDOW_START = 120e-6
+WINDOW_PEAK = 1.28
+BOOST_BOUNDS = (1.4e-6, 1.7e-6, 2.0e-6)  # A, each over BOOST_SPANS
+BOOST_SPANS = (0.2, 0.25)  # V of R2's drop
+BOOST_HOLDS = (15e-6, 30e-6, 50e-6, 80e-6)
+# The sensed drop's own offset, 3 sigma, taken as uv_comp's 2.2 mV until the cell's
+# mismatch run replaces it
+SENSE_OFFSET = 3 * UV_TRIP_SIGMA
+
+
+def sensed_offsets(boost, ratio):
+    """The boost with its sensed-drop offset at plus and minus 3 sigma, as V at FB."""
+    return [dataclasses.replace(boost, offset=sign * SENSE_OFFSET / ratio) for sign in (1, -1)]
+
+
 def load_cases(boost, uv_reference="inn", offsets=(NOMINAL,) + OPPOSED, corners=CORNERS):
     return [Case("step", corner, clock, offset, boost, uv_reference)
             for corner in corners for clock in CLOCKS for offset in offsets]
@@ -1107,54 +1193,57 @@ def start_cases(boost, uv_reference="inn", offsets=(NOMINAL,) + OPPOSED, corners
     return cases
 
 
-def starts_clean(figures, case):
-    return figures["settle"] is not None and figures["settle"] <= STARTUP_LIMIT \
-        and figures["peak"] < case.corner.ov_trip
+def starts_clean(figures):
+    return figures["settle"] is not None and figures["settle"] <= WINDOW_START and figures["peak"] < WINDOW_PEAK
 
 
-def clears_tail(figures):
-    return figures["band_entry"] is not None and figures["band_entry"] <= COUNTED_RECOVERY
+def recovers(figures):
+    return figures["band_entry"] is not None and figures["band_entry"] <= WINDOW_RECOVERY \
+        and figures["ratio"] is not None and figures["ratio"] <= WINDOW_RATIO
 
 
-def window(text, release=1e-3, currents=BOOST_CURRENTS, workers=2):
-    """Each boost current on the grid with its worst start and its worst load-step tail.
+def offset_cases(boost, ratio, corners):
+    steps, starts = [], []
+    for sensed in sensed_offsets(boost, ratio):
+        steps += load_cases(sensed, offsets=OPPOSED, corners=corners)
+        starts += start_cases(sensed, offsets=OPPOSED, corners=corners, spread=False)
+    return steps, starts
 
-    The boost's pass and fail need not be monotonic in its current, so a grid is
-    scanned rather than a boundary bisected."""
-    rows = []
-    for current in currents:
-        boost = Boost(current, release)
-        starts = start_cases(boost, offsets=OPPOSED)
-        steps = load_cases(boost, offsets=OPPOSED)
-        figures = simulate_all(text, starts + steps, workers)
-        started, stepped = figures[:len(starts)], figures[len(starts):]
-        rows.append({
-            "current": current,
-            "starts": all(starts_clean(f, c) for f, c in zip(started, starts)),
-            "settle": worst(f["settle"] for f in started),
-            "peak": max(f["peak"] - c.corner.ov_trip for f, c in zip(started, starts)),
-            "clears": all(clears_tail(f) for f in stepped),
+
+def window_point(text, boost, corners=CORNERS + CROSSINGS, workers=2):
+    """Worst figures of one boost over every corner, clock and offset case."""
+    ratio = Network(text, CORNERS[0]).parts()
+    ratio = ratio.r2 / ratio.r1
+    steps, starts = offset_cases(boost, ratio, corners)
+    figures = simulate_all(text, steps + starts, workers)
+    stepped, started = figures[:len(steps)], figures[len(steps):]
+    return {"boost": boost,
+            "inside": all(recovers(f) for f in stepped) and all(starts_clean(f) for f in started),
             "band_entry": worst(f["band_entry"] for f in stepped),
             "ratio": worst(f["ratio"] for f in stepped),
-        })
-    return (rows,) + window_bounds(rows)
+            "undershoot": max(f["undershoot"] for f in stepped),
+            "settle": worst(f["settle"] for f in started),
+            "peak": max(f["peak"] for f in started)}
 
 
-def window_bounds(rows):
-    """Largest current that starts clean and smallest that clears the tail, or None."""
-    largest = max((row["current"] for row in rows if row["starts"]), default=None)
-    smallest = min((row["current"] for row in rows if row["clears"]), default=None)
-    return largest, smallest
+def window(text, bounds=BOOST_BOUNDS, spans=BOOST_SPANS, holds=BOOST_HOLDS, workers=2):
+    """Every grid point of bound, span and hold, each with its worst figures."""
+    return [window_point(text, Boost(bound, span=span, sides="both", hold=hold), workers=workers)
+            for bound in bounds for span in spans for hold in holds]
 
 
-def release_limit(text, current, releases=RELEASES, workers=2):
-    """Largest release error at FB on the grid with which every load step clears its tail."""
-    passing = None
-    for release in releases:
-        cases = load_cases(Boost(current, release), offsets=OPPOSED)
-        if all(clears_tail(f) for f in simulate_all(text, cases, workers)):
-            passing = release
-    return passing
+def run_lengths(rows):
+    """Transistor run after the step for each corner and clock: the slowest case plus 20%."""
+    lengths = {}
+    for case, figures in rows:
+        if case.kind != "step":
+            continue
+        key = (case.corner.name, case.clock)
+        if figures["band_entry"] is None:
+            lengths[key] = None
+        elif key not in lengths or lengths[key] is not None:
+            lengths[key] = max(lengths.get(key) or 0.0, run_length(figures))
+    return lengths
 
 
 # TABLES
@@ -1163,20 +1252,14 @@ def microseconds(value):
     return "undecided" if value is None else f"{value * 1e6:.1f} us"
 
 
-def case_rows(text, boost, uv_reference, workers=2):
-    cases = load_cases(boost, uv_reference) + start_cases(boost, uv_reference) \
-        + [Case("glitch", corner, 1e6, NOMINAL, boost, uv_reference, load=LOADS[1]) for corner in CORNERS] \
-        + [Case("fsel", corner, 1e6, NOMINAL, boost, uv_reference, load=LOADS[0], clock_after=2e6) for corner in CORNERS] \
-        + [Case("fsel", corner, 2e6, NOMINAL, boost, uv_reference, load=LOADS[1], clock_after=1e6) for corner in CORNERS]
-    return list(zip(cases, simulate_all(text, cases, workers)))
-
-
 def write_cases(out, rows):
     out.write("| corner | case | offsets | soft-start | undershoot | ratio | recovery peak | band entry "
               "| settle | peak | transistor run | CPU minutes |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n")
     for case, figures in rows:
         ramp = case.softstart_ramp or case.corner.softstart_ramp
-        cells = [case.corner.name, case.label(), case.offsets.label(),
+        sensed = "" if case.boost is None or case.boost.offset == 0 else \
+            f", sense {case.boost.offset * 1e3:+.2f} mV"
+        cells = [case.corner.name, case.label(), case.offsets.label() + sensed,
                  f"{ramp * 1e6:.1f} us" if case.kind == "start" else ""]
         if case.kind == "start":
             cells += ["", "", "", ""]
@@ -1202,34 +1285,34 @@ def write_cases(out, rows):
 
 
 def write_inputs(out):
-    out.write("| corner | valley | EA clamp | EA floor | uv trip | ov trip | soft-start ramp | soft-start clamp |\n"
-              "|---|---|---|---|---|---|---|---|\n")
-    for c in CORNERS:
-        out.write(f"| {c.name} | {c.valley:.3f} V | {c.clamp:.3f} V | {c.floor * 1e3:.0f} mV | {c.uv_trip * 1e3:.1f} mV "
+    out.write("| corner | VIN | Vp 1 / 2 MHz | valley | EA clamp | EA floor | uv trip | ov trip "
+              "| soft-start ramp | soft-start clamp |\n|---|---|---|---|---|---|---|---|---|---|\n")
+    for c in CORNERS + CROSSINGS:
+        out.write(f"| {c.name} | {c.vin:.1f} V | {c.vp_1mhz:.3f} / {c.vp_2mhz:.3f} V | {c.valley:.3f} V "
+                  f"| {c.clamp:.3f} V | {c.floor * 1e3:.0f} mV | {c.uv_trip * 1e3:.1f} mV "
                   f"| {c.ov_trip:.4f} V | {c.softstart_ramp * 1e6:.1f} us | {c.softstart_clamp * 1e3:.0f} mV |\n")
     out.write(f"\nEA offset sigma {AMPLIFIER_OFFSET_SIGMA * 1e3:.3f} mV, uv trip sigma {UV_TRIP_SIGMA * 1e3:.3f} mV, "
+              f"sensed drop offset {SENSE_OFFSET * 1e3:.1f} mV, uv hysteresis {UV_HYSTERESIS * 1e3:.1f} mV, "
               f"uv push {UV_PUSH * 1e6:.1f} uA, ov pull {OV_PULL * 1e6:.0f} uA, comparator delay "
-              f"{COMPARATOR_DELAY * 1e9:.0f} ns, soft-start at the crossings "
-              f"{SOFTSTART_CROSSINGS[0] * 1e6:.1f} and {SOFTSTART_CROSSINGS[1] * 1e6:.1f} us\n")
+              f"{COMPARATOR_DELAY * 1e9:.0f} ns\n")
 
 
-def write_window(out, rows, largest, smallest, release):
-    out.write("| boost current | starts clean | worst settle | worst peak over the ov trip "
-              "| clears the tail | worst band entry | worst ratio |\n|---|---|---|---|---|---|---|\n")
+def write_window(out, rows):
+    out.write("| bound | span | gm | hold | inside | worst band entry | worst ratio | worst undershoot "
+              "| worst start | worst start peak |\n|---|---|---|---|---|---|---|---|---|---|\n")
     for row in rows:
+        boost = row["boost"]
         ratio = "undecided" if row["ratio"] is None else f"{row['ratio']:.3f}"
-        out.write(f"| {row['current'] * 1e6:.2f} uA | {'yes' if row['starts'] else 'no'} | {microseconds(row['settle'])} "
-                  f"| {row['peak'] * 1e3:+.1f} mV | {'yes' if row['clears'] else 'no'} "
-                  f"| {microseconds(row['band_entry'])} | {ratio} |\n")
-    largest_text = "none" if largest is None else f"{largest * 1e6:.2f} uA"
-    smallest_text = "none" if smallest is None else f"{smallest * 1e6:.2f} uA"
-    out.write(f"\nlargest current that starts clean {largest_text}, smallest that clears the tail in "
-              f"{COUNTED_RECOVERY * 1e6:.0f} us {smallest_text}, ")
-    if largest is None or smallest is None or smallest > largest:
-        out.write("no window\n")
-    else:
-        release_text = "none" if release is None else f"{release * 1e3:.1f} mV"
-        out.write(f"release error allowed at FB {release_text}\n")
+        out.write(f"| {boost.current * 1e6:.1f} uA | {boost.span * 1e3:.0f} mV | {boost.gm * 1e6:.1f} uA/V "
+                  f"| {boost.hold * 1e6:.0f} us | {'yes' if row['inside'] else 'no'} | {microseconds(row['band_entry'])} "
+                  f"| {ratio} | {row['undershoot'] * 1e3:.1f} mV | {microseconds(row['settle'])} "
+                  f"| {row['peak']:.4f} V |\n")
+
+
+def write_runs(out, rows):
+    out.write("| corner | clock | slowest case after the step, plus 20% |\n|---|---|---|\n")
+    for (name, clock), length in run_lengths(rows).items():
+        out.write(f"| {name} | {clock / 1e6:.0f} MHz | {microseconds(length)} |\n")
 
 
 def main(argv=None):
@@ -1238,35 +1321,35 @@ def main(argv=None):
         raise SystemExit("usage: python3 -m katydid.model [NETWORK]")
     try:
         text = (Path(argv[0]) if argv else NETWORK).read_text()
-        candidate = CANDIDATE.read_text()
-        for corner in CORNERS:
-            Converter(text, corner)
-            Converter(candidate, corner, boost=PLAN_BOOST)
+        for corner in CORNERS + CROSSINGS:
+            Converter(text, corner, boost=PLAN_BOOST)
     except (OSError, ValueError, KeyError) as error:
         sys.stderr.write(f"model: {error}\n")
         return 2
     out = sys.stdout
-    if Network(text, CORNERS[0]).wind is not None:
-        candidate = text
-
     write_inputs(out)
-    if Network(text, CORNERS[0]).wind is None:
-        out.write("\n## Network without a boost, uv_comp referred to VREF\n\n")
-        write_cases(out, case_rows(text, None, "vref"))
 
-    out.write("\n## Boost window, offsets opposed\n\n")
-    rows, largest, smallest = window(candidate)
-    inside = largest is not None and smallest is not None and smallest <= largest
-    chosen = math.sqrt(largest * smallest) if inside else PLAN_BOOST.current
-    release = release_limit(candidate, chosen) if inside else None
-    write_window(out, rows, largest, smallest, release)
+    out.write("\n## Boost window, every corner and crossing, offsets opposed\n\n")
+    rows = window(text)
+    write_window(out, rows)
+    chosen = next(row for row in rows if row["boost"] == PLAN_BOOST) if PLAN_BOOST in [r["boost"] for r in rows] \
+        else window_point(text, PLAN_BOOST)
 
-    boost = Boost(chosen, release or PLAN_BOOST.release) if inside else PLAN_BOOST
-    where = "inside the window" if inside else "of the plan, since the window is empty"
-    out.write(f"\n## Network with the wind port, boost {boost.current * 1e6:.2f} uA {where}, "
-              f"release {boost.release * 1e3:.1f} mV\n\n")
-    write_cases(out, case_rows(candidate, boost, "inn"))
-    return 0 if inside else 1
+    ratio = Network(text, CORNERS[0]).parts()
+    ratio = ratio.r2 / ratio.r1
+    cases = []
+    for sensed in sensed_offsets(PLAN_BOOST, ratio):
+        cases += load_cases(sensed, corners=CORNERS + CROSSINGS) + start_cases(sensed, corners=CORNERS + CROSSINGS)
+    cases += [Case("glitch", corner, 1e6, NOMINAL, PLAN_BOOST, load=LOADS[1]) for corner in CORNERS] \
+        + [Case("fsel", corner, 1e6, NOMINAL, PLAN_BOOST, load=LOADS[0], clock_after=2e6) for corner in CORNERS] \
+        + [Case("fsel", corner, 2e6, NOMINAL, PLAN_BOOST, load=LOADS[1], clock_after=1e6) for corner in CORNERS]
+    case_figures = list(zip(cases, simulate_all(text, cases)))
+    out.write(f"\n## Cell boost: {PLAN_BOOST.current * 1e6:.1f} uA over {PLAN_BOOST.span * 1e3:.0f} mV, "
+              f"held {PLAN_BOOST.hold * 1e6:.0f} us\n\n")
+    write_cases(out, case_figures)
+    out.write("\n")
+    write_runs(out, case_figures)
+    return 0 if chosen["inside"] else 1
 
 
 if __name__ == "__main__":

@@ -12,6 +12,8 @@ TT = model.CORNERS[0]
 
 # the candidate network, with the boost's port on the node between R2 and C1
 CELL = (pathlib.Path(__file__).parent / "cases" / "type3_candidate.spice").read_text()
+# an earlier network with no wind port, first zero near 8 kHz
+FOUR_PORT = (pathlib.Path(__file__).parent / "cases" / "type3_four_port.spice").read_text()
 
 
 # PLANT
@@ -96,7 +98,7 @@ def test_amplifier_offset_moves_the_level():
 
 
 def test_landed_hold_at_the_uv_trip_matches_the_loop_calculation():
-    text = model.NETWORK.read_text()
+    text = FOUR_PORT
     figures = model.simulate(text, model.Case("step", TT, 1e6, uv_reference="vref"))
     expected = loop.recovery(TT, 1e6, text)["hold"]
     assert figures["hold"] == pytest.approx(expected, rel=0.15)
@@ -122,8 +124,36 @@ def test_boost_sources_from_wind_with_fb_above_inn():
     assert converter.boost_current(state, inn - 10e-3, -1) == 0.0
 
 
+def step_trace(boost, hysteresis=None):
+    converter = model.Converter(model.NETWORK.read_text(), TT, boost=boost, hysteresis=hysteresis)
+    state, mode = converter.steady(5e-3, 1e6)
+    load = model.Load(5e-3, 50e-3, model.LEAD)
+    return converter.run(state, mode, model.LEAD + 150e-6, load, 1e6)[:2]
+
+
+@pytest.mark.parametrize("hold", [30e-6, 60e-6])
+def test_boost_holds_after_both_trips_clear(hold):
+    times, trace = step_trace(model.Boost(1.5e-6, span=0.2, sides="both", hold=hold))
+    tripped = np.nonzero(trace["uv"] | trace["up"])[0]
+    boosting = np.nonzero(trace["boost"])[0]
+    assert len(tripped) and len(boosting)
+    # the comparators act two logic steps after they see FB, the boost one step after them
+    assert times[boosting[-1]] - times[tripped[-1]] == pytest.approx(hold, abs=0.35e-6)
+    assert trace["boost"][tripped[-1]:boosting[-1] + 1].all()
+
+
+def test_hysteresis_cuts_the_toggling_at_the_trip():
+    counts = []
+    for hysteresis in (0.0, 3e-3):
+        _, trace = step_trace(None, hysteresis)
+        counts.append(np.count_nonzero(np.diff(trace["uv"].astype(int)) == 1))
+    assert counts[1] < counts[0]
+    with pytest.raises(ValueError):
+        model.Converter(CELL, TT, hysteresis=-1e-3)
+
+
 def test_unknown_boost_option_is_refused():
-    for options in ({"sides": "source"}, {"sense": "comp"}, {"upper": -1e-3}, {"charge": 0.0}):
+    for options in ({"sides": "source"}, {"sense": "comp"}, {"upper": -1e-3}, {"charge": 0.0}, {"hold": 0.0}):
         with pytest.raises(ValueError):
             model.Boost(1e-6, **options)
 
@@ -205,10 +235,10 @@ def test_run_length_takes_the_later_figure():
     early_peak = {"band_entry": 80e-6, "peak_time": 50e-6}
     late_peak = {"band_entry": 50e-6, "peak_time": 80e-6}
     for figures in (early_peak, late_peak):
-        assert model.run_length(figures) == pytest.approx(model.STEP_TIME + 80e-6 + model.RUN_MARGIN)
+        assert model.run_length(figures) == pytest.approx(1.2 * 80e-6)
     assert model.run_length({"band_entry": None, "peak_time": 50e-6}) is None
     low, high = model.cpu_minutes(100e-6)
-    assert (low, high) == pytest.approx((0.14 * 102.25, 0.4 * 102.25))
+    assert (low, high) == pytest.approx((0.12 * 132.25, 0.25 * 132.25))
 
 
 # WORST PICKS
@@ -222,14 +252,26 @@ def test_worst_in_both_orders():
         model.worst([])
 
 
-def test_window_bounds_in_both_orders():
-    rows = [{"current": 1e-6, "starts": True, "clears": False},
-            {"current": 2e-6, "starts": True, "clears": True},
-            {"current": 3e-6, "starts": False, "clears": True}]
-    for order in (rows, rows[::-1]):
-        assert model.window_bounds(order) == (2e-6, 2e-6)
-    none = [dict(row, starts=False) for row in rows]
-    assert model.window_bounds(none) == (None, 2e-6)
+def test_run_lengths_take_the_slowest_case_in_both_orders():
+    fast = (model.Case("step", TT, 1e6), {"band_entry": 60e-6, "peak_time": 40e-6})
+    slow = (model.Case("step", TT, 1e6), {"band_entry": 90e-6, "peak_time": 70e-6})
+    start = (model.Case("start", TT), {"settle": 100e-6, "peak": 1.25})
+    for rows in ([fast, slow, start], [start, slow, fast]):
+        assert model.run_lengths(rows) == {("tt", 1e6): pytest.approx(1.2 * 90e-6)}
+    undecided = (model.Case("step", TT, 1e6), {"band_entry": None, "peak_time": None})
+    for rows in ([fast, undecided], [undecided, fast]):
+        assert model.run_lengths(rows) == {("tt", 1e6): None}
+
+
+def test_window_point_needs_both_the_step_and_the_start():
+    good_step = {"band_entry": 90e-6, "ratio": 0.15}
+    assert model.recovers(good_step)
+    assert not model.recovers(dict(good_step, band_entry=110e-6))
+    assert not model.recovers(dict(good_step, ratio=0.25))
+    assert not model.recovers(dict(good_step, band_entry=None))
+    assert model.starts_clean({"settle": 110e-6, "peak": 1.27})
+    assert not model.starts_clean({"settle": 125e-6, "peak": 1.27})
+    assert not model.starts_clean({"settle": 110e-6, "peak": 1.285})
 
 
 # INPUTS
@@ -255,9 +297,8 @@ def test_unparsable_value_is_refused():
 
 
 def test_boost_needs_the_wind_port():
-    landed = model.NETWORK.read_text()
     with pytest.raises(ValueError):
-        model.Converter(landed, TT, boost=model.PLAN_BOOST)
+        model.Converter(FOUR_PORT, TT, boost=model.PLAN_BOOST)
     with pytest.raises(ValueError):
         model.Boost(-1e-6)
     with pytest.raises(ValueError):
@@ -270,3 +311,16 @@ def test_command_fails_on_a_missing_or_garbled_network(tmp_path, capsys):
     garbled.write_text(CELL.replace("w=9.4u", "w=nine"))
     assert model.main([str(garbled)]) == 2
     assert "model:" in capsys.readouterr().err
+
+
+def test_a_weak_uv_push_is_caught(monkeypatch):
+    # at fast_hot and 2 MHz a push of 2.5 uA leaves the output about 13 mV under the trip,
+    # and 3.7 uA, what a push from the beta multiplier gave there, stops it near the trip
+    fast_hot = model.CORNERS[2]
+    undershoot = {}
+    for push in (2.5e-6, 3.7e-6):
+        monkeypatch.setattr(model, "UV_PUSH", push * fast_hot.rppd)
+        case = model.Case("step", fast_hot, 2e6, uv_reference="vref")
+        undershoot[push] = model.simulate(FOUR_PORT, case)["undershoot"]
+    assert undershoot[3.7e-6] < undershoot[2.5e-6] - 5e-3
+    assert undershoot[3.7e-6] == pytest.approx(fast_hot.uv_trip, abs=3e-3)
