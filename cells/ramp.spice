@@ -25,6 +25,10 @@ xamp_load amp_out amp_mirror avin avin sg13_hv_pmos w=4u l=4u       $ matched to
 xamp_comp amp_out vss cap_cmim w=26u l=26u                         $ 1 pF, the loop's one pole
 
 * V TO I
+* While disabled the bias block's currents are off, so both switches give the loop's
+* nodes a level and the converter decks that start disabled find their operating point.
+xmirror_off mirror en avin avin sg13_hv_pmos w=0.5u l=0.5u $ charging mirror off while disabled
+xamp_off amp_out en_n vss vss sg13_hv_nmos w=0.5u l=0.5u $ follower off while disabled
 xpass mirror amp_out force vss sg13_hv_nmos w=4u l=1u               $ follower, no gain inside the loop
 xforce force vss vss rppd w=0.5u l=460u b=0                         $ about 230 kohm, 5.2 uA at 1.2 V
 
@@ -56,6 +60,7 @@ xfloor floor vss cap_cmim w=63u l=63u                              $ 6 pF, about
 xfsel_inv avin vss fsel fsel_n ramp_inv wn=1u wp=2u
 
 * RESET SWITCH
+xidle ramp en avin avin sg13_hv_pmos w=0.5u l=0.5u $ holds the ramp at its top while disabled
 xreset ramp reset floor vss sg13_hv_nmos w=8u l=0.45u ng=2        $ 4.5 pF emptied in a few ns
 
 * RESET ONE-SHOT

@@ -56,7 +56,7 @@ xo7 high_n high avin avin sg13_hv_pmos w=1u l=0.5u
 xo8 high_n high vss vss sg13_hv_nmos w=1u l=0.5u
 
 * PUSH-UP
-xpp push ibias avin avin sg13_hv_pmos w=1u l=4u $ 2.5 uA, bounded
+xpp push iref avin avin sg13_hv_pmos w=2u l=20u $ 2.5 uA of VREF/R, so the push spreads with R alone
 xps vc low_n push avin sg13_hv_pmos w=2u l=0.5u $ switch
 
 * WIRE LOADS

@@ -463,9 +463,9 @@ class Network:
 # ov_comp's sink is a copy of the bias block's current, which the beta multiplier sets
 # (8.3 to 16.2 uA over the locked corners against 10 uA), so it scales with the corner's
 # bias current. uv_comp's push is a quarter of the VREF/R current, which spreads with
-# rppd alone (10.34 uA at tt, bias_start). When the push came from the beta multiplier
-# too, a fixed 2.5 uA in the model left it 13 mV under the trip at fast_hot and 2 MHz,
-# where the transistors pushed 3.7 uA and stopped at the trip.
+# rppd alone. When the push came from the beta multiplier too, a fixed 2.5 uA in the
+# model left it 13 mV under the trip at fast_hot and 2 MHz, where the transistors
+# pushed 3.7 uA and stopped at the trip.
 UV_PUSH = 2.5e-6  # uv_comp's bounded push into vc at tt
 OV_PULL = 30e-6  # ov_comp's sink, 12 times its 2.5 uA reference, at 10 uA of bias
 NOMINAL_BIAS = 10e-6

@@ -8,16 +8,26 @@ resistor or a cap_cmim capacitor, and every block runs from VIN. The overvoltage
 comparator trips above the reference through unequal input-pair widths, with no
 second reference, and bounds both no-load operation and start-up.
 
+The ramp's charging current is exactly VIN/R, so its height follows VIN and
+spreads only with its own R·C, and the all-rppd Type III network spreads with the
+same R·C. uv_comp trips 17.7 mV below and above inn, the amplifier's inverting
+input. Below, it pushes vc up, and either trip enables the boost, a bounded
+transconductance on R2's drop that winds the integrator capacitor and stays on
+for about 50 us after both trips clear. The amplifier's output is clamped about
+0.1 V above a held sample of the ramp's peak, and the reset pulse turns the switch
+off in every cycle.
+
 ```
- vref ───────────┬─────────────────────────┬──────────────┬─────────────┐
-                 │                         │              │             │
- fb ──► [softstart]──ss──┐               [ov_comp]      [uv_comp]       │
-                 │      ┌┴────┐  comp  ┌──────┐  vc        │             │
- fb ──[type3]────┼──────┤ ea  ├────────┤ Riso ├───┬──── pull-down / push-up
-                 │      └─────┘        └──────┘   │
-                 │                                ▼
- clk, fsel ──► [ramp] ───────ramp──────────► [pwm_comp] ──► [driver] ──gp──► [power_switch] ──► lx
- en, avin ───► [bias] ──► enable, bias currents, VREF/R current            (pvin)
+ vref ───────────┬─────────────────────────┬─────────────────┐
+                 │                         │                 │
+ fb ──► [softstart]──ss──┐               [ov_comp]      [uv_comp]──low, high──► [boost]
+                 │      ┌┴────┐  comp  ┌──────┐  vc        │  │                   │
+ fb ──[type3]────┼──────┤ ea  ├────────┤ Riso ├───┬── pull-down / push-up         │
+       (wind) ◄──┼──────┴──┬──┘        └──────┘   │                              │
+                 │      clamp ◄── peak            ▼                              │
+ clk, fsel ──► [ramp] ───────ramp─────────────► [pwm_comp] ──► [driver] ──gp──► [power_switch] ──► lx
+                 └──────blank───────────────────────────────────┘                 (pvin)
+ en, avin ───► [bias] ──► enable, bias currents, VREF/R currents          wind ◄── boost's current
 ```
 
 ## Results

@@ -521,6 +521,146 @@ passes with the one strict xfail.
   should not change before the plan is revised (the loop's proportional path, or
   the run budget for the recovery) and that revision is reviewed.
 
+## Fast network, VIN/R ramp and two-sided boost
+
+The loop now rests on three changes that go together. The ramp's charging current
+is exactly VIN/R, so Vp follows k·VIN/(R·C) and spreads with the ramp's own R·C
+alone. The Type III network is all rppd with its first zero near 4.9 kHz and
+R1·C1 of 6.3 us, so the loop gain and both zeros spread together. A bounded
+two-sided transconductance on R2's drop (the boost) winds C1 after a large
+error and is held a fixed time after both trips clear.
+
+| part | value at tt | reason |
+|---|---|---|
+| R1 | 53.1 kohm rppd | integrator with C1 |
+| R2 | 276 kohm rppd, inn to wind | mid-band gain 5.2 |
+| R3 | 20.4 kohm rppd | pole near 1.6 MHz with C3 |
+| C1 | 118 pF, eight cap_cmim units, wind to comp | first zero 4.9 kHz |
+| C2 | 0.13 pF | pole above 4 MHz |
+| C3 | 4.75 pF | second zero 456 kHz with R1 + R3 |
+
+R3 went from the plan's 7.8 to 20.4 kohm, because the converter's vc ripple at
+2 MHz and 50 mA was 17% of Vp. That did not move the ripple (below), and it cost
+0.1 degree.
+
+### Loop at the corners and crossings
+
+`python3 -m katydid.loop` now evaluates the locked corners and the five crossings
+of benches/crossings.toml (the model's CROSSINGS, from the crossings' block runs
+of 2026-12-25 and one bias_start run each). Vp is tt's 1.0515 V scaled by VIN and
+by the rppd and cmim factors. The ramp cell as drawn gives 1.040, 0.787 and
+1.369 V at tt, slow_cold and fast_hot (ramp bench, schematic, 2026-12-25), within
+1.4% of the scaled 1.052, 0.798 and 1.388 V. Its crossings were not run, so the
+scaled figures stay in the model.
+
+| amplifier GBW | highest crossover | lowest phase margin |
+|---|---|---|
+| as measured | 97.4 kHz (slow_cold, 2 MHz, 50 mA) | 46.7 degrees (fast_cold_high, 2 MHz, 5 mA) |
+| 20% low | 97.4 kHz | 46.2 degrees (fast_slow_passives, 2 MHz, 50 mA) |
+
+A network with its own poles under 1 MHz did worse in the same calculation. R3 of
+34 kohm (pole near 1 MHz) left 46.4 and 45.9 degrees, and C2 of 0.3 to 0.5 pF left
+42.5 to 45.1 degrees, so the poles stay above 1 MHz (R40).
+
+### The model's changes
+
+- The switch is held off through the reset pulse (the forced off-time), so the
+  duty is (1 - fs·t_reset) times the ramp's fraction and never reaches 1.
+- The amplifier's clamp sits 0.1 V above the ramp's peak at every corner.
+- uv_comp has 3 mV of hysteresis on both trips.
+- The boost keeps the side of the last trip and stays on for a hold after both
+  trips clear (`Boost.hold`). A release on the error itself needs about 1 mV of
+  precision, which the untrimmed offsets break.
+- uv_comp's push scales with the corner's VREF/R current and ov_comp's sink with
+  the bias block's current (below).
+- The model's corners carry the bias block's current (bias_start, 2026-12-25).
+
+### Why the model missed the transistors at fast_hot and 2 MHz
+
+With the earlier cells the model gave 31.5 mV of undershoot at fast_hot and
+2 MHz where the transistors gave 18.3 mV (R42). A hand rerun of that load step
+(schematic, 2026-12-25, vc, comp and the coil node saved) showed vc lifted by
+0.37 V whenever uv_comp pushed, 3.7 uA through Riso, where the model took 2.5 uA.
+The push was a copy of the beta multiplier's current, which bias_start puts at
+11.0, 8.3 and 16.2 uA at tt, slow_cold and fast_hot against its nominal 10 uA.
+With the push scaled by that current, the earlier model gives 18.9 to 19.3 mV
+at the six points against 18.3 to 23.0 mV on the transistors, within 18% where
+it was 72% off. The push now mirrors uv_comp's VREF/R current instead, 2.5 uA at
+tt spread with rppd alone, and the model scales it so. With the push from the
+beta multiplier (2.25 to 4.2 uA over the corners, uv_trip bench) the model's
+worst ratio over the corners and crossings rose to 0.23 to 0.32 at 2 MHz and the
+hot corners (7 to 10 uA/V held 50 us), against 0.15 to 0.22 with the push from
+VREF/R.
+
+### Boost window
+
+`python3 -m katydid.model` scans the boost's bound, span and hold over the locked
+corners and the crossings, both clocks, the amplifier and trip offsets opposed at
+3 sigma and a sensed-drop offset of plus and minus 2.2 mV, 64 load steps and 32
+starts a point. The window asks for the output back within 1 mV 100 us after the
+step with a recovery ratio of at most 0.2, and a start into 50 mA within 120 us
+under 1.28 V (model, 2026-12-25).
+
+| bound over span | gm | hold 15 us | hold 30 us | hold 50 and 80 us |
+|---|---|---|---|---|
+| 1.4 uA over 200 mV | 7.0 uA/V | 142.8 us, 0.043 | 111.8 us, 0.146 | 109.8 us, 0.146 |
+| 1.7 uA over 250 mV | 6.8 uA/V | 145.0 us, 0.039 | 114.0 us, 0.142 | 109.2 us, 0.142 |
+| 2.0 uA over 250 mV | 8.0 uA/V | 139.3 us, 0.130 | 103.6 us, 0.180 | 102.0 us, 0.180 |
+| 1.7 uA over 200 mV | 8.5 uA/V | 134.1 us, 0.069 | 100.0 us, 0.187 | 102.2 us, 0.187 |
+| 2.0 uA over 200 mV | 10.0 uA/V | 128.0 us, 0.123 | 98.7 us, 0.218 | 98.7 us, 0.218 |
+
+Each cell gives the worst band entry and the worst ratio. The worst starts take
+97 to 103 us and peak at 1.260 to 1.268 V. So the window of the plan's aims is a
+point, 8.5 uA/V held 30 us, and its worst cases lie at the crossings
+(fast_cold_high and slow_fast_passives). Against the locked limit (ratio 0.30)
+every point with a hold of 30 us or more holds, and the hold then only moves the
+band entry by a few us. A hold of 15 us always leaves a tail. The model's boost
+is 1.7 uA over 200 mV held 50 us. With it the transistor runs after the step
+must last 99 to 114 us at the locked corners and 84 to 123 us at the crossings
+(slowest offset case plus 20%), so the load-step decks run 115 us after a step
+at 30 us. At the locked corners with nominal offsets the model gives undershoots
+of 18.4 to 19.7 mV, ratios of 0 to 0.134, recovery peaks by 84 us and starts of
+76 to 97 us under 1.259 V.
+
+The cell (boost bench, schematic, 2026-12-25) gives 8.04, 8.33 and 7.40 uA/V
+and bounds of 1.56, 1.44 and 1.66 uA at tt, slow_cold and fast_hot, 7.86 to
+8.21 uA/V over 30 samples, and holds of 49.6, 57.6 and 42.4 us (45.8 to 53.5 us
+over 30 samples). Its sensed-drop offset is larger than the model's: sigma 2.1 to
+2.2 mV, 6.6 mV at 3 sigma against the 2.2 mV in the window. The window was not
+rerun with the cell's own figures.
+
+Turning the source side off while the switch gives no pulse changed no figure of
+the window (1.5, 1.7 and 2.0 uA over 200 mV held 50 us), so the cell sources
+whenever its upper trip has fired.
+
+### Transistors at tt against the model
+
+Converter runs at tt, schematic, 2026-12-25, by `signoff sim`:
+
+| figure | transistors | model |
+|---|---|---|
+| regulation error, 5 / 50 mA at 1 MHz | 0.081 / 0.179 % | |
+| regulation error, 5 / 50 mA at 2 MHz | 0.050 / 0.056 % | |
+| vc ripple over Vp, 5 / 50 mA at 1 MHz | 0.061 / 0.131 | |
+| vc ripple over Vp, 5 / 50 mA at 2 MHz | 0.075 / 0.168 | |
+| start into 50 mA: settle, peak | 69.6 us, 1.229 V | 84.4 to 84.6 us, 1.250 V |
+| start: largest coil current | 0.618 A at 7.7 us | |
+| load step at 1 MHz: undershoot | 24.4 mV | 19.0 mV |
+
+The load step above ran with its step 10 us after the preset. Its window before
+the step had not settled (FB 2.4 mV above its level at 5 mA and falling), so the
+recovery was undecided although FB was back at 1.2000 V 60 us after the step and
+within 1 mV of it from about 55 us on, with a rise of about 1.5 mV. The decks now
+put the step at 30 us. The start settles sooner on transistors than in the model
+because the model's FB rises with SS from 0 V, while the transistors' FB is
+carried to about 0.2 V in the first 10 us at the duty the clamp allows.
+
+The vc ripple misses its tenth at 50 mA. At 2 MHz it stayed at 0.168 with R3
+raised from 7.8 to 20.4 kohm, so it does not come through the network's own
+gain at the clock, and it stays listed. The coil's 0.618 A at the start also
+stays listed: FB sits near 0 V for the first 10 us, where the amplifier has no
+control, and a duty near 0.35 still ramps the coil up.
+
 ## Design failures
 
 ### Error amplifier
@@ -934,6 +1074,75 @@ undecided, and listed), and the loop re-size will set that run.
   under 2%, except the beta multiplier's start, 0.027 to 0.031 us (bias_start,
   schematic, hand runs of `signoff sim`), mostly from 15 fF on nbias and 12 fF
   on enb. The one-shot's reset pulse grew from 25.5 to 25.9 ns.
+
+### VIN/R ramp and its peak replica
+
+- Resetting the ramp onto its 90 kohm pedestal node made the node jump about
+  0.6 V, because the ramp node's own 0.15 pF dumps its charge there. A 6 pF
+  capacitor on the pedestal node and narrower devices on the ramp cut the jump to
+  about 25 mV.
+- The first cut drew 67 uA at 2 MHz, about 13 pC a cycle in the one-shot's RC
+  delay and in inverters with slow inputs. Three times the resistance with a third
+  of the capacitance and long-channel first inverters brought it to 50.8 uA.
+- The peak sample rose with the pedestal node at the reset. The transfer now runs
+  before the reset switch closes, in a window of about 3 ns set by four slow
+  stages, where 0.7 ns had left the transfer incomplete.
+- With the clamp pair's wells on its tail, the off device's gate coupled the peak
+  replica to a node that follows the amplifier's output and lifted it by 40 mV.
+  The wells now sit on avin, and the replica moves 5 mV per volt of output.
+- The held replica has no DC path while enabled, so the converter decks that
+  start from the preset found no operating point and fell back to a transient one
+  that ignores .ic, with FB at 0.18 V instead of 1.2 V. The preset now sets the
+  replica at the ramp's measured peak, and inn and wind at FB (no current flows
+  in R1 and R2 once settled). With the replica alone the operating point converged
+  at the default ramp figures and failed at the measured ones.
+- The ramp bench stopped at its first step at slow_cold under Sparse, with the PWM
+  comparator as its load. The ramp and amp_clamp benches use KLU.
+
+### Boost and uv_comp
+
+- The boost's trip NOR had a parallel pmos, so with the upper trip asserted its
+  pull-up and pull-down fought and the cell drew 368 uA. It is a NOR with the two
+  pmos in series.
+- The source side's cascode had its gate on the mirror diode, which pushed the
+  pair out of saturation at 400 mV of drop and cut the bound. A wide
+  diode-connected pmos into wind replaced it.
+- Switching the pair's tails off left its sources floating, and their drift put
+  nA into wind and inn through the gate capacitance. The pair runs all the time
+  and only the output paths switch, at 1.5 uA.
+- With its bias from the beta multiplier the bound spread from 1.27 to 2.26 uA and
+  failed at fast_hot. The bias block's ib_boost is now a VREF/R copy.
+- With EN low at the operating point the hold capacitor and the hold comparator's
+  output floated, and at fast_hot the boost came up enabled and drew up to 40 uA
+  from wind while the bias started. Leakage pull-downs on both fixed it.
+- uv_comp's two followers had the same W/L at different lengths, so their Vsg
+  differed and the trips moved to 24 and 11 mV. Both use one geometry.
+- The followers' output pole set 263 to 268 ns of delay at 20 mV of overdrive.
+  Wider followers, a 320 um2 pair and a 3.5 uA tail brought it to 191 ns at tt
+  and 221 ns at fast_hot.
+- One uv_trip mismatch sample stopped under second-order gear. The uv_trip and
+  boost benches integrate with backward Euler.
+
+### Soft-start held at FB
+
+A soft-start that holds ss at FB through a pmos while disabled (its well on FB,
+its gate on en) with a long nmos grounding ss below one threshold met its block
+figures at every corner (hold error -3.9 to -5.6 mV, ramp and clamp unchanged).
+A series switch cut the charging current while en was low, because the bias
+block's currents run for 1.8 to 2.6 us before enable rises and would otherwise
+lift ss by about 0.25 V. In the converter's decks that start with EN low, the
+operating point then failed outright at slow_cold, where the landed cell also
+needs the transient operating point; with a pull-up on the switch's idle node it
+converged at slow_cold and failed at tt. The cell was held back and the
+soft-start is still grounded while disabled (signoff/pending, softstart_prebias).
+
+### Preset with the forced off-time
+
+With the switch held off through the reset pulse, the preset's vc fell 23 to
+47 mV under the settled vc at tt, and the 1 MHz, 50 mA regulation window drifted
+by 1.11 mV. The preset's on-time correction was refitted from the settled vc of
+the four regulation runs at tt: -22 ns at 1 MHz and 5 mA to -38 ns at 50 mA, -5
+and -3 ns at 2 MHz. It was not refitted at the other corners.
 
 ## Waveforms looked at
 
