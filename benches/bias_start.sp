@@ -21,15 +21,13 @@ xuv ib_uv ib_uv avin avin sg13_hv_pmos w=4u l=4u
 xss ss_diode ss_diode avin avin sg13_hv_pmos w=8u l=20u
 vss_meter ss_diode iref_ss 0
 xuvr iref_uv iref_uv avin avin sg13_hv_pmos w=8u l=20u
-xrampr iref_ramp iref_ramp avin avin sg13_hv_pmos w=8u l=20u
-xboost ib_boost ib_boost avin avin sg13_hv_pmos w=1u l=4u
 
 * ENABLE LOAD
 xg1 0 enable 0 0 sg13_hv_nmos w=2u l=0.5u
 xg2 0 enable 0 0 sg13_hv_nmos w=2u l=0.5u
 xg3 0 enable 0 0 sg13_hv_nmos w=2u l=0.5u
 
-xdut avin 0 vref en enable ib_ea ib_ramp ib_pwm ib_ov ib_uv iref_ss iref_uv iref_ramp ib_boost bias
+xdut avin 0 vref en enable ib_ea ib_ramp ib_pwm ib_ov ib_uv iref_ss iref_uv bias
 
 .option method=gear reltol=1e-4
 .tran 10n 40u
@@ -60,7 +58,7 @@ else
   echo "enable_us = $&enable_us us"
   echo "ib_ua = $&ib_ua uA"
   echo "iref_ua = $&iref_ua uA"
-  let own_ua = avin_ua - 5.25*ib_ua - 3*iref_ua
+  let own_ua = avin_ua - 5*ib_ua - 2*iref_ua
   echo "avin_ua = $&avin_ua uA"
   echo "own_ua = $&own_ua uA"
 end

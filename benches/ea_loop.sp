@@ -12,15 +12,8 @@ rreference refsrc inp 1k
 vsoftstart sssrc 0 1.5
 rsoftstart sssrc inss 1k
 
-* RAMP PEAK
-* Replica level of each corner from the ramp bench; the supply tells the corners apart.
-.param peak_level = {vdd < 3.15 ? 1.25 : (vdd < 3.45 ? 1.50 : 1.83)}
-vpeak peaksrc 0 {peak_level}
-rpeak peaksrc peak 10k
-cpeak peak 0 0.2p $ hold capacitor
-
 * AMPLIFIER
-xdut avin 0 inp inss inn out ibias peak ea
+xdut avin 0 inp inss inn out ibias ea
 
 * LOOP BREAK
 * The inductor closes the loop at DC and the capacitor injects the test signal at inn,
@@ -34,7 +27,7 @@ vinject inject 0 dc 0 ac 1
 vfeedback fbsrc 0 1.2
 rfeedback fbsrc fb 0.01
 vvirtual virtual 0 1.2
-xnetwork fb virtual out vc wind type3
+xnetwork fb virtual out vc type3
 cvc vc 0 80f $ comparator gate and wire
 
 .control

@@ -13,16 +13,9 @@ rreference refsrc inp 1k
 vsoftstart sssrc 0 1.5
 rsoftstart sssrc inss 1k
 
-* RAMP PEAK
-* Replica level of each corner from the ramp bench; the supply tells the corners apart.
-.param peak_level = {vdd < 3.15 ? 1.25 : (vdd < 3.45 ? 1.50 : 1.83)}
-vpeak peaksrc 0 {peak_level}
-rpeak peaksrc peak 10k
-cpeak peak 0 0.2p $ hold capacitor
-
 * AMPLIFIER AND NETWORK
-xdut avin 0 inp inss inn comp ibias peak ea
-xnetwork fb inn comp vc wind type3
+xdut avin 0 inp inss inn comp ibias ea
+xnetwork fb inn comp vc type3
 cvc vc 0 80f $ comparator gate and wire
 
 * AVERAGED PLANT

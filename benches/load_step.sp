@@ -14,11 +14,11 @@ vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 * 5 to 50 mA with a 100 ns edge
 iload fb 0 pwl(0 5m 30u 5m 30.1u 50m)
 
-.save v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.uv_low)
+.save v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.xuv.out2)
 .control
 set wr_singlescale
 set wr_vecnames
-tran $converter_step 145u
-wrdata load_step.dat v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.uv_low)
+tran $converter_step 50u
+wrdata load_step.dat v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.xuv.out2)
 .endc
 .end

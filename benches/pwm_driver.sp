@@ -6,15 +6,13 @@ vpvin pvin 0 {vdd}
 vdrive pvin_drv 0 {vdd}
 ven en_src 0 pwl(0 0 100n 0 105n {vdd})
 ren en_src en 50
-vblank blank_src 0 {vdd}
-rblank blank_src blank 50
 
 * DELAY AT 50 MV OVERDRIVE
 vvc_a vc_a 0 1.0
 vramp_a ramp_a 0 pwl(0 1.1 1u 1.1 1.001u 0.95 2u 0.95 2.001u 1.05 3u 1.05)
 xcmp_a avin 0 vc_a ramp_a pwm_a ib_a pwm_comp
 ib_a ib_a 0 10u
-xdrv_a pvin_drv 0 pwm_a en blank gp_a driver
+xdrv_a pvin_drv 0 pwm_a en gp_a driver
 xsw_a pvin gp_a lx_a power_switch
 cgp_a gp_a 0 50f
 rlx_a lx_a 0 24
@@ -24,7 +22,7 @@ vramp_b ramp_b 0 pulse(0.45 1.45 0 475n 1n 24n 500n)
 vvc_b vc_b 0 pwl(0 0.3 3u 0.3 13u 0.6)
 xcmp_b avin 0 vc_b ramp_b pwm_b ib_b pwm_comp
 ib_b ib_b 0 10u
-xdrv_b pvin 0 pwm_b en blank gp_b driver
+xdrv_b pvin 0 pwm_b en gp_b driver
 xsw_b pvin gp_b lx_b power_switch
 cgp_b gp_b 0 50f
 rlx_b lx_b 0 24
@@ -51,14 +49,6 @@ let qdrive_pc = -qdrive * 1e12
 let ton_first_ns = ton_first * 1e9
 echo "qdrive_pc = $&qdrive_pc pC"
 echo "ton_first_ns = $&ton_first_ns ns"
-let drive_on_ns = tdrv_fall * 1e9
-let drive_off_ns = tdrv_rise * 1e9
-let gp_fall_ns = gp_fall * 1e9
-let gp_rise_ns = gp_rise * 1e9
-echo "drive_on_ns = $&drive_on_ns ns"
-echo "drive_off_ns = $&drive_off_ns ns"
-echo "gp_fall_ns = $&gp_fall_ns ns"
-echo "gp_rise_ns = $&gp_rise_ns ns"
 
 .endc
 .end

@@ -12,11 +12,11 @@ ven en_src 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 iload fb 0 {iload}
 
-.save v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.vc) v(xdut.ramp)
+.save v(fb) v(pvin) v(lx) v(xdut.gp)
 .control
 set wr_singlescale
 set wr_vecnames
 tran $converter_step 40u
-wrdata regulation.dat v(fb) v(pvin) v(lx) v(xdut.gp) v(xdut.vc) v(xdut.ramp)
+wrdata regulation.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

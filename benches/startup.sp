@@ -11,11 +11,11 @@ ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
 vclk clk_src 0 pulse(0 {vdd} 0.2u 5n 5n {tclk/2 - 5n} {tclk})
 iload fb 0 50m
 
-.save v(fb) v(pvin) v(lx) v(xdut.gp) v(xboard.coil)
+.save v(fb) v(pvin) v(lx) v(xdut.gp)
 .control
 set wr_singlescale
 set wr_vecnames
 tran $converter_step 140u
-wrdata startup.dat v(fb) v(pvin) v(lx) v(xdut.gp) v(xboard.coil)
+wrdata startup.dat v(fb) v(pvin) v(lx) v(xdut.gp)
 .endc
 .end

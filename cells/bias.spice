@@ -1,4 +1,4 @@
-.subckt bias avin vss vref en enable ib_ea ib_ramp ib_pwm ib_ov ib_uv iref_ss iref_uv iref_ramp ib_boost
+.subckt bias avin vss vref en enable ib_ea ib_ramp ib_pwm ib_ov ib_uv iref_ss iref_uv
 
 * EN BUFFER
 xpe1 enb en avin avin sg13_hv_pmos w=1u l=0.5u
@@ -29,7 +29,6 @@ xib2 ib_ramp nbias vss vss sg13_hv_nmos w=8u l=4u ng=2 $ 10 uA
 xib3 ib_pwm nbias vss vss sg13_hv_nmos w=8u l=4u ng=2 $ 10 uA
 xib4 ib_ov nbias vss vss sg13_hv_nmos w=8u l=4u ng=2 $ 10 uA
 xib5 ib_uv nbias vss vss sg13_hv_nmos w=8u l=4u ng=2 $ 10 uA
-xib6 ib_boost nr vss vss sg13_hv_nmos w=2u l=4u $ 2.5 uA of VREF/R, so the boost's bound and hold follow R alone
 
 * VREF/R AMPLIFIER
 xat atail nbias vss vss sg13_hv_nmos w=2u l=4u $ 2.5 uA tail
@@ -68,7 +67,6 @@ xpr2 nr pr avin avin sg13_hv_pmos w=4u l=4u $ 5 uA
 xnr nr nr vss vss sg13_hv_nmos w=4u l=4u $ 5 uA diode
 xis1 iref_ss nr vss vss sg13_hv_nmos w=8u l=4u ng=2 $ 10 uA
 xis2 iref_uv nr vss vss sg13_hv_nmos w=8u l=4u ng=2 $ 10 uA
-xis3 iref_ramp nr vss vss sg13_hv_nmos w=8u l=4u ng=2 $ 10 uA, the ramp's pedestal
 
 * UVLO DIVIDER
 * 20 units over 16 put the tap at 1.2 V for 2.7 V. Shorting two upper units while

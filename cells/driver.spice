@@ -1,19 +1,10 @@
-.subckt driver pvin vss in en blank gp
-
-* ENABLE AND BLANK
-* The ramp's reset pulse joins en ahead of the gate, so the path from in keeps the
-* same gate, devices and load as with en alone.
-xallow_p_en allow_n en pvin pvin sg13_hv_pmos w=1u l=0.4u          $ a few ns is plenty against a 20 ns pulse
-xallow_p_blank allow_n blank pvin pvin sg13_hv_pmos w=1u l=0.4u          $ same as xallow_p_en
-xallow_n_en allow_n en allow_stack vss sg13_hv_nmos w=2u l=0.45u      $ series pair at twice the unit width
-xallow_n_blank allow_stack blank vss vss sg13_hv_nmos w=2u l=0.45u     $ lower half of the series pair
-xallow pvin vss allow_n allow driver_inv wn=2u wp=4u ngn=1 ngp=1     $ drives the gate's two en devices
+.subckt driver pvin vss in en gp
 
 * ENABLE GATE
 xgate_p_in gate in pvin pvin sg13_hv_pmos w=2u l=0.4u     $ small load on the comparator
-xgate_p_en gate allow pvin pvin sg13_hv_pmos w=2u l=0.4u           $ same as xgate_p_in
+xgate_p_en gate en pvin pvin sg13_hv_pmos w=2u l=0.4u              $ same as xgate_p_in
 xgate_n_in gate in stack vss sg13_hv_nmos w=2u l=0.45u     $ series pair at twice the unit width
-xgate_n_en stack allow vss vss sg13_hv_nmos w=2u l=0.45u           $ lower half of the series pair
+xgate_n_en stack en vss vss sg13_hv_nmos w=2u l=0.45u              $ lower half of the series pair
 
 * TAPERED CHAIN
 xstage1 pvin vss gate s1 driver_inv wn=2u wp=5u ngn=1 ngp=1        $ taper 3.5 from the gate
@@ -22,9 +13,6 @@ xstage3 pvin vss s2 s3 driver_inv wn=24u wp=60u ngn=4 ngp=6
 xstage4 pvin vss s3 gp driver_inv wn=80u wp=200u ngn=8 ngp=20     $ 5 ns into the switch gate
 
 * WIRE LOADS
-cwire_allow_n allow_n vss 1f $ 5 um of metal 1
-cwire_allow_stack allow_stack vss 1f $ 5 um of metal 1
-cwire_allow allow vss 2f $ 10 um of metal 1
 cwire_gate gate vss 2f $ 10 um of metal 1
 cwire_stack stack vss 1f $ 5 um of metal 1
 cwire_s1 s1 vss 5f $ 30 um of metal 1

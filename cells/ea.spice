@@ -1,4 +1,4 @@
-.subckt ea avin vss inp inss inn out ibias peak
+.subckt ea avin vss inp inss inn out ibias
 
 * BIAS
 xmb ibias ibias avin avin sg13_hv_pmos w=8u l=4u ng=2 $ 10 uA reference diode
@@ -23,28 +23,15 @@ xrz left zc vss rppd w=1u l=20u b=0 $ 5.2k nulling resistor
 xcc zc out cap_cmim w=45u l=45u $ 3 pF Miller
 
 * OUTPUT CLAMP
-* A pmos pair compares out with the ramp's peak replica. The out side's current is
-* mirrored into the peak side's drain, so only the excess of the peak side reaches
-* the sink diode. Below the peak that excess is zero and the diode is starved, so the
-* clamp draws nothing from out and leaves the gain alone even 50 mV under the peak.
-* Above it, sixteen times the excess is pulled from out, and out settles where that
-* matches the 80 uA load, near 0.1 V above the peak at every corner.
-xclamp_tail clamp_tail ibias avin avin sg13_hv_pmos w=8u l=4u ng=2 $ 10 uA, matched to xmb
-* The pair's wells sit on avin. On the tail, the off device's gate oxide would tie
-* peak, a held node, to a tail that follows out, and drag the replica along.
-xclamp_out dump out clamp_tail avin sg13_hv_pmos w=10u l=1u ng=2 $ weak inversion for a sharp hand-over
-xclamp_peak sense peak clamp_tail avin sg13_hv_pmos w=10u l=1u ng=2 $ matched to xclamp_out, small gate on peak
-xclamp_dump dump dump vss vss sg13_hv_nmos w=2u l=1u $ out side's diode
-xclamp_copy sense dump vss vss sg13_hv_nmos w=2u l=1u $ takes the out side's share from sense
-xclamp_diode sense sense vss vss sg13_hv_nmos w=2u l=1u $ carries only the excess
-xclamp_sink out sense vss vss sg13_hv_nmos w=32u l=1u ng=16 $ sixteen units, 80 uA at 5 uA of excess
+* The clamp gate follows a fixed fraction of avin because the ramp peak does.
+xrtop avin tap vss rhigh w=0.5u l=300u b=0 $ 0.82 M, only the ratio matters
+xrbot tap vss vss rhigh w=0.5u l=90u b=0 $ 0.25 M, tap near 0.23 avin
+xmclamp vss tap out out sg13_hv_pmos w=20u l=0.5u ng=4 $ sinks the load current above the clamp
 
 * WIRE LOADS
 cwire_tail tail vss 9f $ 60 um of metal 2
 cwire_left left vss 9f $ 60 um of metal 2
 cwire_right right vss 6f $ 40 um of metal 1
 cwire_zc zc vss 2f $ 10 um of metal 1
-cwire_clamp_tail clamp_tail vss 3f $ 20 um of metal 1
-cwire_dump dump vss 2f $ 10 um of metal 1
-cwire_sense sense vss 3f $ 20 um of metal 1
+cwire_tap tap vss 3f $ 20 um of metal 1
 .ends ea

@@ -1,20 +1,19 @@
 .subckt katydid_buck pvin avin vss vref clk en fsel lx fb
 
 * BIAS AND SEQUENCING
-xbias avin vss vref en enable ib_ea ib_ramp ib_pwm ib_ov ib_uv iref_ss iref_uv iref_ramp ib_boost bias
+xbias avin vss vref en enable ib_ea ib_ramp ib_pwm ib_ov ib_uv iref_ss iref_uv bias
 xsoftstart avin vss enable fb iref_ss ss softstart
 
 * LOOP
-xea avin vss vref ss inn comp ib_ea peak ea
-xnetwork fb inn comp vc wind type3
+xea avin vss vref ss inn comp ib_ea ea
+xnetwork fb inn comp vc type3
 xov avin vss fb vref vc ib_ov ov_comp
-xuv avin vss fb inn vc ib_uv iref_uv uv_low uv_high uv_comp
-xboost avin vss inn wind comp peak ib_boost uv_low uv_high boost
+xuv avin vss fb vref vc ib_uv iref_uv uv_comp
 
 * MODULATOR AND POWER STAGE
-xramp avin vss clk fsel enable ib_ramp iref_ramp ramp blank peak ramp
+xramp avin vss clk fsel enable ib_ramp ramp ramp
 xpwm avin vss vc ramp pwm ib_pwm pwm_comp
-xdriver pvin vss pwm enable blank gp driver
+xdriver pvin vss pwm enable gp driver
 xswitch pvin gp lx power_switch
 
 * WIRE LOADS
@@ -39,15 +38,9 @@ cwire_ib_ov ib_ov vss 20f $ 150 um of metal 2
 cwire_ib_uv ib_uv vss 20f $ 150 um of metal 2
 cwire_iref_ss iref_ss vss 15f $ 100 um of metal 2
 cwire_iref_uv iref_uv vss 20f $ 150 um of metal 2
-cwire_iref_ramp iref_ramp vss 25f $ 200 um of metal 2
-cwire_ib_boost ib_boost vss 20f $ 150 um of metal 2
 
 cwire_ss ss vss 15f $ 100 um of metal 2
 cwire_inn inn vss 8f $ 50 um of metal 2
 cwire_comp comp vss 8f $ 50 um of metal 2
 cwire_pwm pwm vss 25f $ 200 um of metal 2
-cwire_blank blank vss 40f $ 300 um of metal 2, ramp to driver
-cwire_peak peak vss 40f $ 300 um of metal 2, ramp to the amplifier and the boost
-cwire_uv_low uv_low vss 15f $ 100 um of metal 2
-cwire_uv_high uv_high vss 15f $ 100 um of metal 2
 .ends katydid_buck

@@ -335,27 +335,30 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
      - breaks startup_settle with a slow integrator
      - R1·C1 of 6.3 us and a two-sided boost whose upper trip sources into wind.
      - The model's starts into 50 mA, 97 to 103 us worst over every corner,
-       crossing and offset case. startup at tt on the converter: 69.6 us,
-       1.229 V. The other corners in the CI run.
+       crossing and offset case. The cells of 1714121 (held out of main):
+       69.0, 81.6 and 59.9 us in a partial CI run.
    * - R35
      - The amplifier's clamp sat 0.4 V under the ramp's peak at fast_hot and
        0.6 V over it at slow_cold.
      - a limit that does not hold over the corners
      - The clamp follows a held sample of the ramp's peak.
-     - amp_clamp at every corner: 86.1, 82.3 and 93.4 mV above the peak.
+     - amp_clamp with the cells of 1714121, held out of main: 86.1, 82.3 and
+       93.4 mV above the peak.
    * - R36
      - Nothing bounded the duty below 1, and the start held the switch on for up
        to 4.9 us, 1 to 1.4 A in the coil.
      - stress on the switch, coil and bond wires
      - The reset pulse turns the switch off in every cycle (the driver's blank
        input); the start's coil peak held to 0.5 A.
-     - driver_blank_off at every corner (24.5 to 24.6 ns of 25). startup_coil_peak
-       misses at tt (0.618 A) and stays listed.
+     - driver_blank_off with the cells of 1714121 (24.5 to 24.6 ns of 25);
+       startup_coil_peak missed there (1.36 A at tt). Both are held out of main
+       with those cells.
    * - R37
      - The switch sees up to 4.40 V off, above the kit's 3.3 V.
      - a device over its rating
      - An own row, switch_stress, pending until the switch is stacked.
-     - switch_stress (3.93 V at tt in the start), listed.
+     - switch_stress came with the cells of 1714121 (4.26 V at tt in the
+       start) and is held out with them.
    * - R38
      - The reenable bench never restarts the switch, so its row cannot fail.
      - a check that cannot fail
@@ -366,27 +369,30 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
      - uv_trip fed uv_comp's reference from an ideal source.
      - a margin that is not measured
      - The bench drives uv_comp from the bias cell.
-     - uv_trip_mismatch with the bias cell: 15.84 to 18.97 mV over 30 samples.
+     - uv_trip_mismatch with the bias cell in the bench of 1714121: 15.84 to
+       18.97 mV over 30 samples. Held out of main with that cell.
    * - R40
      - The network's poles above 2 MHz leave the amplifier's bandwidth as the
        loop's upper pole and let the switching ripple reach vc.
      - a loop row that rests on an unstated pole
      - Rows met with the GBW 20% low; vc's ripple under a tenth of Vp.
-     - The loop table at the GBW 20% low (46.2 degrees, 97.4 kHz). vc_ripple at
-       tt: 0.131 and 0.168 at 50 mA, listed.
+     - The loop table of the fast network at the GBW 20% low (46.2 degrees,
+       97.4 kHz). vc_ripple with the cells of 1714121: 0.131 and 0.168 at 50 mA
+       at tt, a miss held out with those cells.
    * - R41
      - uv_comp toggled 11 times in 20 us at its trip.
      - a comparator chattering at its trip
      - A few mV of hysteresis.
-     - uv_trip: 3.7 mV of hysteresis and two edges in each sweep at every
-       corner; the model carries 3 mV.
+     - uv_trip of 1714121: 3.7 mV of hysteresis and two edges in each sweep at
+       every corner; the model carries 3 mV. Held out of main.
    * - R42
      - The model gave 31.5 mV of undershoot at fast_hot and 2 MHz against
        18.3 mV on the transistors.
      - model_agreement would fail
-     - The cause: uv_comp's push followed the beta multiplier, 3.7 uA at
-       fast_hot, where the model took 2.5 uA. The push now mirrors the VREF/R
-       current, and the model scales it with rppd.
+     - The cause: uv_comp's push follows the beta multiplier, 3.7 uA at
+       fast_hot, where the model took 2.5 uA. In the design with the fast
+       network the push mirrors the VREF/R current, and the model scales it
+       with rppd.
      - The earlier model with the scaled push: within 18% at all six points
        (design notes). model_agreement comes with the model bench.
    * - R43
@@ -398,29 +404,32 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
      - A release on the error needs mV precision that untrimmed offsets break.
      - breaks the run budget or the recovery
      - A fixed hold after both trips clear.
-     - boost_hold at every corner (42.4 to 57.6 us) and over 30 samples (45.8
-       to 53.5 us); the model's window.
+     - boost_hold of 1714121 at every corner (42.4 to 57.6 us) and over 30
+       samples (45.8 to 53.5 us), held out of main; the model's window.
    * - R45
      - A boost budget by current and span admitted points outside the window.
      - a row that passes a failing design
      - Rows on the transconductance and the bound.
      - boost_gm (7.40 to 8.33 uA/V, 7.86 to 8.21 over 30 samples) and
-       boost_current (1.44 to 1.66 uA) at every corner; the window is a point at
-       8.5 uA/V and 30 us under the plan's aims, and every point with a hold of
-       30 us or more holds the locked 0.30 (design notes).
+       boost_current (1.44 to 1.66 uA) of 1714121 at every corner, held out of
+       main; the window is a point at 8.5 uA/V and 30 us under the plan's aims,
+       and every point with a hold of 30 us or more holds the locked 0.30
+       (design notes).
    * - R46
      - An rhigh R1 meets the loop rows only at the locked corners' pairing of
        temperature and supply.
      - loop rows missed at the crossings
      - The VIN/R ramp with an all-rppd network, the crossings in the loop
        calculation.
-     - ``python3 -m katydid.loop`` and its test over the locked corners and the
-       five crossings, both at the measured GBW and 20% low.
+     - ``python3 -m katydid.loop`` over the locked corners and the five
+       crossings, and its test of the fast network at the measured GBW and 20%
+       low.
    * - R47
      - The longer load steps and the added runs take CI to about 646 CPU minutes.
      - CI near its stop
      - Runs sized from the slowest offset case plus 20%, windows before the step
        cut, regulation read from the load step.
-     - Load steps of 115 us after the step from the model; the window before the
-       step stays at 30 us, because 10 us did not settle at tt; the regulation
-       runs were not folded in. The README's run table and ci_time.
+     - The model's run lengths (84 to 123 us after the step, the slowest offset
+       case plus 20%). Load steps of 115 us after a step at 30 us ran with the
+       cells of 1714121; a window of 10 us before the step did not settle at tt.
+       The regulation runs were not folded in. ci_time.

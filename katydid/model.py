@@ -18,6 +18,9 @@ from katydid.network import Type3
 
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK = ROOT / "cells" / "type3.spice"
+# The all-rppd network with the boost's wind port, sized for the VIN/R ramp and not in
+# the cells yet (design notes, fast network and boost)
+FAST = ROOT / "tests" / "cases" / "type3_fast.spice"
 
 # BOARD (benches/board.inc)
 VOUT = 1.2
@@ -462,10 +465,10 @@ class Network:
 # CELL FIGURES
 # ov_comp's sink is a copy of the bias block's current, which the beta multiplier sets
 # (8.3 to 16.2 uA over the locked corners against 10 uA), so it scales with the corner's
-# bias current. uv_comp's push is a quarter of the VREF/R current, which spreads with
-# rppd alone. When the push came from the beta multiplier too, a fixed 2.5 uA in the
-# model left it 13 mV under the trip at fast_hot and 2 MHz, where the transistors
-# pushed 3.7 uA and stopped at the trip.
+# bias current. In the design with the fast network uv_comp's push is a quarter of the
+# VREF/R current, which spreads with rppd alone. With the push from the beta multiplier,
+# as in the cells today, a fixed 2.5 uA in the model left it 13 mV under the trip at
+# fast_hot and 2 MHz, where the transistors pushed 3.7 uA and stopped at the trip.
 UV_PUSH = 2.5e-6  # uv_comp's bounded push into vc at tt
 OV_PULL = 30e-6  # ov_comp's sink, 12 times its 2.5 uA reference, at 10 uA of bias
 NOMINAL_BIAS = 10e-6
@@ -546,7 +549,7 @@ class Boost:
         return self.current / self.span
 
 
-# The cell's boost: 1.7 uA over 200 mV of R2's drop, both sides, held 50 us after both
+# The design's boost: 1.7 uA over 200 mV of R2's drop, both sides, held 50 us after both
 # trips clear. A release on the error itself needs about 1 mV of precision, which the
 # untrimmed offsets break (design notes, boost window).
 PLAN_BOOST = Boost(1.7e-6, span=0.2, sides="both", hold=50e-6)
@@ -990,7 +993,6 @@ def integrate(rhs, state, start, end, scale, grid=None, events=None, limit=1500)
 
 # CASES
 
-CANDIDATE = ROOT / "tests" / "cases" / "type3_candidate.spice"
 STEP_EDGE = 100e-9
 GLITCH = 1e-6
 AFTER_STEP = 300e-6
@@ -1320,7 +1322,7 @@ def main(argv=None):
     if len(argv) > 1:
         raise SystemExit("usage: python3 -m katydid.model [NETWORK]")
     try:
-        text = (Path(argv[0]) if argv else NETWORK).read_text()
+        text = (Path(argv[0]) if argv else FAST).read_text()
         for corner in CORNERS + CROSSINGS:
             Converter(text, corner, boost=PLAN_BOOST)
     except (OSError, ValueError, KeyError) as error:
@@ -1344,7 +1346,7 @@ def main(argv=None):
         + [Case("fsel", corner, 1e6, NOMINAL, PLAN_BOOST, load=LOADS[0], clock_after=2e6) for corner in CORNERS] \
         + [Case("fsel", corner, 2e6, NOMINAL, PLAN_BOOST, load=LOADS[1], clock_after=1e6) for corner in CORNERS]
     case_figures = list(zip(cases, simulate_all(text, cases)))
-    out.write(f"\n## Cell boost: {PLAN_BOOST.current * 1e6:.1f} uA over {PLAN_BOOST.span * 1e3:.0f} mV, "
+    out.write(f"\n## Design boost: {PLAN_BOOST.current * 1e6:.1f} uA over {PLAN_BOOST.span * 1e3:.0f} mV, "
               f"held {PLAN_BOOST.hold * 1e6:.0f} us\n\n")
     write_cases(out, case_figures)
     out.write("\n")

@@ -18,10 +18,7 @@ VOUT = 1.2
 BAND = 0.03 * VOUT
 OUT = "v(fb)"
 SWITCH = ["v(pvin)", "v(lx)", "v(xdut.gp)"]
-UV_LOW = "v(xdut.uv_low)"
-VC, RAMP = "v(xdut.vc)", "v(xdut.ramp)"
-COIL = "v(xboard.coil)"
-COIL_RESISTANCE = 1.48
+UV_GATE = "v(xdut.xuv.out2)"
 
 # a steady window may move by 1 mV at most, its means taken over 2 us, which is
 # a whole number of periods at 1 and 2 MHz
@@ -48,11 +45,9 @@ def seconds(text):
 def switch_stress(data):
     """Largest drain-source and gate-drain voltage across the PMOS switch."""
     source, drain, gate = (data[name] for name in SWITCH)
-    vds, vgd = float(np.max(np.abs(source - drain))), float(np.max(np.abs(gate - drain)))
     return {
-        "switch_vds_max_v": (vds, "V"),
-        "switch_vgd_max_v": (vgd, "V"),
-        "switch_stress_v": (max(vds, vgd), "V"),
+        "switch_vds_max_v": (float(np.max(np.abs(source - drain))), "V"),
+        "switch_vgd_max_v": (float(np.max(np.abs(gate - drain))), "V"),
     }
 
 
@@ -71,10 +66,7 @@ def regulation(data, args):
     error = waveform.worst_deviation([vout.min(), vout.max()], VOUT)
     threshold = 0.5 * float(np.mean(data["v(pvin)"]))
     pulse = waveform.shortest_low_pulse(data["time"], data["v(xdut.gp)"], threshold, start, args.t_end)
-    _, vc = waveform.window(data["time"], data[VC], start, args.t_end)
-    _, ramp = waveform.window(data["time"], data[RAMP], start, args.t_end)
     return {
-        "vc_ripple": (float(np.ptp(vc) / np.ptp(ramp)), ""),
         "error_pct": (100 * abs(error) / VOUT, "%"),
         "vout_mean_v": (waveform.mean(time, vout), "V"),
         "ripple_mv": (1e3 * (vout.max() - vout.min()), "mV"),
@@ -92,9 +84,9 @@ def load_step(data, args):
         raise MeasurementError("the load step needs --recovery-peak, the model's time of the recovery peak")
     drift = steady_before(data, args.step - args.window, args.step)
     _, undershoot, _ = waveform.step_response(data["time"], data[OUT], args.step, -1, args.window)
-    time, supply, low = data["time"], data["v(pvin)"], data[UV_LOW]
+    time, supply, gate = data["time"], data["v(pvin)"], data[UV_GATE]
     after = time >= args.step
-    pushing = after & (low > 0.5 * supply)
+    pushing = after & (gate < 0.5 * supply)
     push_time = float(np.sum(np.diff(time)[pushing[:-1]]))
     figures = {
         "uv_push_us": (1e6 * push_time, "us"),
@@ -135,13 +127,11 @@ def peak(data, args):
 
 def startup(data, args):
     settle = waveform.settle_time(data["time"], data[OUT], VOUT, BAND, args.step)
-    # the drop across the coil's resistance carries the coil's real current
-    coil = (data[COIL] - data[OUT]) / COIL_RESISTANCE
-    return {"settle_us": (1e6 * settle, "us"), "coil_peak_a": (float(np.max(coil)), "A"), **peak(data, args)}
+    return {"settle_us": (1e6 * settle, "us"), **peak(data, args)}
 
 
-# uv_comp pushes vc up while its low trip is asserted
-EXTRA = {"load_step": [UV_LOW], "regulation": [VC, RAMP], "startup": [COIL]}
+# uv_comp's push-up device conducts while its gate is low
+EXTRA = {"load_step": [UV_GATE]}
 
 BENCHES = {
     "regulation": regulation,

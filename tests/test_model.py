@@ -12,8 +12,8 @@ TT = model.CORNERS[0]
 
 # the candidate network, with the boost's port on the node between R2 and C1
 CELL = (pathlib.Path(__file__).parent / "cases" / "type3_candidate.spice").read_text()
-# an earlier network with no wind port, first zero near 8 kHz
-FOUR_PORT = (pathlib.Path(__file__).parent / "cases" / "type3_four_port.spice").read_text()
+# the cells' network, with no wind port and its first zero near 8 kHz
+FOUR_PORT = model.NETWORK.read_text()
 
 
 # PLANT
@@ -125,7 +125,7 @@ def test_boost_sources_from_wind_with_fb_above_inn():
 
 
 def step_trace(boost, hysteresis=None):
-    converter = model.Converter(model.NETWORK.read_text(), TT, boost=boost, hysteresis=hysteresis)
+    converter = model.Converter(model.FAST.read_text(), TT, boost=boost, hysteresis=hysteresis)
     state, mode = converter.steady(5e-3, 1e6)
     load = model.Load(5e-3, 50e-3, model.LEAD)
     return converter.run(state, mode, model.LEAD + 150e-6, load, 1e6)[:2]

@@ -19,13 +19,7 @@ def converter_run(tmp_path, bench, vout, time, extra=None):
 
 
 def uv_gate(time, start, stop):
-    return {"v(xdut.uv_low)": np.where((time >= start) & (time < stop), 3.3, 0.0)}
-
-
-def ramp_and_vc(time, vp, ripple):
-    """A 1 MHz ramp from 0.45 V rising by vp, and vc rippling by ripple about 0.7 V."""
-    return {"v(xdut.ramp)": 0.45 + vp * ((time * 1e6) % 1.0),
-            "v(xdut.vc)": 0.7 + ripple / 2 * np.sin(2 * np.pi * 1e6 * time)}
+    return {"v(xdut.xuv.out2)": np.where((time >= start) & (time < stop), 0.2, 3.3)}
 
 
 STEP_ARGS = ["load_step", "--t-end", "200u", "--step", "100u", "--recovery-peak", "40u"]
@@ -111,10 +105,9 @@ def test_load_step_without_uv_gate_fails(tmp_path, capsys):
 def test_regulation_error_includes_ripple(tmp_path, capsys):
     time = np.linspace(0, 100e-6, 20001)
     vout = 1.21 + 0.004 * np.sin(2 * np.pi * 1e6 * time)
-    converter_run(tmp_path, "regulation", vout, time, ramp_and_vc(time, 1.0, 0.05))
+    converter_run(tmp_path, "regulation", vout, time)
     code, figures = run(capsys, ["regulation", "--dir", str(tmp_path), "--t-end", "100u"])
     assert code == 0
-    assert figures["vc_ripple"] == pytest.approx(0.05, rel=0.02)
     assert figures["error_pct"] == pytest.approx(100 * 0.014 / 1.2, rel=0.01)
     assert figures["ripple_mv"] == pytest.approx(8, rel=0.01)
     assert figures["shortest_pulse_ns"] == pytest.approx(500, rel=0.01)
@@ -128,7 +121,7 @@ def settling_output(time, drift_v):
 
 def test_regulation_in_a_steady_window(tmp_path, capsys):
     time = np.linspace(0, 40e-6, 40001)
-    converter_run(tmp_path, "regulation", settling_output(time, 0.5e-3), time, ramp_and_vc(time, 0.8, 0.1))
+    converter_run(tmp_path, "regulation", settling_output(time, 0.5e-3), time)
     code, figures = run(capsys, ["regulation", "--dir", str(tmp_path), "--t-end", "40u", "--window", "10u"])
     assert code == 0
     assert figures["drift_mv"] == pytest.approx(0.5, abs=0.05)
@@ -137,7 +130,7 @@ def test_regulation_in_a_steady_window(tmp_path, capsys):
 @pytest.mark.parametrize("drift_v", [1.5e-3, -1.5e-3])
 def test_regulation_in_a_drifting_window_fails(tmp_path, capsys, drift_v):
     time = np.linspace(0, 40e-6, 40001)
-    converter_run(tmp_path, "regulation", settling_output(time, drift_v), time, ramp_and_vc(time, 0.8, 0.1))
+    converter_run(tmp_path, "regulation", settling_output(time, drift_v), time)
     code, figures = run(capsys, ["regulation", "--dir", str(tmp_path), "--t-end", "40u", "--window", "10u"])
     assert code == 1 and not figures
 
@@ -158,51 +151,3 @@ def test_truncated_run_fails(tmp_path, capsys):
     time = np.linspace(0, 50e-6, 1001)
     converter_run(tmp_path, "no_load", 1.2 + 0 * time, time)
     assert post.main(["no_load", "--dir", str(tmp_path), "--t-end", "100u"]) == 1
-
-
-def test_regulation_without_vc_fails(tmp_path, capsys):
-    time = np.linspace(0, 40e-6, 40001)
-    converter_run(tmp_path, "regulation", settling_output(time, 0.0), time)
-    code, figures = run(capsys, ["regulation", "--dir", str(tmp_path), "--t-end", "40u", "--window", "10u"])
-    assert code == 1 and not figures
-
-
-def test_vc_ripple_is_taken_against_the_ramp(tmp_path, capsys):
-    # the same vc ripple against a ramp of half the height is twice the share
-    time = np.linspace(0, 40e-6, 40001)
-    shares = []
-    for vp in (1.0, 0.5):
-        converter_run(tmp_path, "regulation", settling_output(time, 0.0), time, ramp_and_vc(time, vp, 0.08))
-        code, figures = run(capsys, ["regulation", "--dir", str(tmp_path), "--t-end", "40u", "--window", "10u"])
-        assert code == 0
-        shares.append(figures["vc_ripple"])
-    assert shares[0] == pytest.approx(0.08, rel=0.02)
-    assert shares[1] == pytest.approx(0.16, rel=0.02)
-
-
-def startup_run(tmp_path, capsys, coil_current):
-    time = np.linspace(0, 140e-6, 28001)
-    vout = np.clip((time - 10e-6) / 60e-6, 0, 1) * 1.2
-    coil = {"v(xboard.coil)": vout + 1.48 * coil_current(time)}
-    converter_run(tmp_path, "startup", vout, time, coil)
-    return run(capsys, ["startup", "--dir", str(tmp_path), "--t-end", "140u", "--step", "1u"])
-
-
-def test_startup_coil_peak(tmp_path, capsys):
-    code, figures = startup_run(tmp_path, capsys, lambda t: 0.05 + 0.25 * np.exp(-((t - 70e-6) / 5e-6) ** 2))
-    assert code == 0
-    assert figures["coil_peak_a"] == pytest.approx(0.30, rel=0.01)
-    # a negative swing of the same size is not the peak
-    code, figures = startup_run(tmp_path, capsys, lambda t: 0.05 - 0.25 * np.exp(-((t - 70e-6) / 5e-6) ** 2))
-    assert figures["coil_peak_a"] == pytest.approx(0.05, rel=0.01)
-
-
-@pytest.mark.parametrize("gate_high, stress", [(3.6, 4.05), (2.8, 3.75)])
-def test_switch_stress_is_the_larger_of_the_two(tmp_path, capsys, gate_high, stress):
-    # lx swings from -0.45 to 3.25 V under a 3.3 V supply: 3.75 V across drain and source
-    time = np.linspace(0, 100e-6, 20001)
-    lx = np.where(np.sin(2 * np.pi * 1e6 * time) > 0, 3.25, -0.45)
-    converter_run(tmp_path, "no_load", 1.2 + 0 * time, time, {"v(xdut.gp)": np.where(lx > 0, 0.0, gate_high)})
-    code, figures = run(capsys, ["no_load", "--dir", str(tmp_path), "--t-end", "100u"])
-    assert code == 0
-    assert figures["switch_stress_v"] == pytest.approx(stress, rel=0.002)

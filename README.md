@@ -8,26 +8,16 @@ resistor or a cap_cmim capacitor, and every block runs from VIN. The overvoltage
 comparator trips above the reference through unequal input-pair widths, with no
 second reference, and bounds both no-load operation and start-up.
 
-The ramp's charging current is exactly VIN/R, so its height follows VIN and
-spreads only with its own R·C, and the all-rppd Type III network spreads with the
-same R·C. uv_comp trips 17.7 mV below and above inn, the amplifier's inverting
-input. Below, it pushes vc up, and either trip enables the boost, a bounded
-transconductance on R2's drop that winds the integrator capacitor and stays on
-for about 50 us after both trips clear. The amplifier's output is clamped about
-0.1 V above a held sample of the ramp's peak, and the reset pulse turns the switch
-off in every cycle.
-
 ```
- vref ───────────┬─────────────────────────┬─────────────────┐
-                 │                         │                 │
- fb ──► [softstart]──ss──┐               [ov_comp]      [uv_comp]──low, high──► [boost]
-                 │      ┌┴────┐  comp  ┌──────┐  vc        │  │                   │
- fb ──[type3]────┼──────┤ ea  ├────────┤ Riso ├───┬── pull-down / push-up         │
-       (wind) ◄──┼──────┴──┬──┘        └──────┘   │                              │
-                 │      clamp ◄── peak            ▼                              │
- clk, fsel ──► [ramp] ───────ramp─────────────► [pwm_comp] ──► [driver] ──gp──► [power_switch] ──► lx
-                 └──────blank───────────────────────────────────┘                 (pvin)
- en, avin ───► [bias] ──► enable, bias currents, VREF/R currents          wind ◄── boost's current
+ vref ───────────┬─────────────────────────┬──────────────┬─────────────┐
+                 │                         │              │             │
+ fb ──► [softstart]──ss──┐               [ov_comp]      [uv_comp]       │
+                 │      ┌┴────┐  comp  ┌──────┐  vc        │             │
+ fb ──[type3]────┼──────┤ ea  ├────────┤ Riso ├───┬──── pull-down / push-up
+                 │      └─────┘        └──────┘   │
+                 │                                ▼
+ clk, fsel ──► [ramp] ───────ramp──────────► [pwm_comp] ──► [driver] ──gp──► [power_switch] ──► lx
+ en, avin ───► [bias] ──► enable, bias currents, VREF/R current            (pvin)
 ```
 
 ## Results
@@ -195,40 +185,17 @@ its costliest run before, and was left there.
 
 ### The next step's runs
 
-The next step adds longer load steps, uv_opposed_offsets and reenable_load. They
-were counted at the lengths the averaged model gives for the landed network (design
-notes, averaged model in time), which is the only network with a decided recovery
-there: 30 us before the event (8 us for reenable_load, which reads no level
-before it, as the reenable deck drops EN 3 us into its run), the later of the
-recovery peak and the entry into the 1 mV band, and 10 us of margin, each after
-the 2.25 us preset. Each run's CPU
-is its length times the rate of the load step at the same corner and clock in
-the run of 2f93a34: 0.079, 0.088 and 0.090 CPU minutes a microsecond at 1 MHz
-(tt, slow_cold, fast_hot), and 0.176, 0.178 and 0.168 at 2 MHz. (The CPU columns of the design
-notes' tables use the 0.14 to 0.4 of the decks before KLU and the flux offset.)
-
-| runs | lengths | CPU minutes |
-|---|---|---|
-| load_step, six runs at the model's lengths (replacing today's 52.25 us) | 192, 204, 204 us at 1 MHz; 212, 219, 191 us at 2 MHz | 161.6, of which 120.9 added |
-| uv_opposed_offsets, 1 MHz, amplifier low and uv trip shallow (the longer sign) | 253 us at slow_cold, 231 us at fast_hot | 43.5 |
-| reenable_load, EN low for 1 us under 50 mA at 1 MHz, 8 us before | 95, 103, 136 us | 29.3 |
-
-That adds 194 CPU minutes to that run's 329, 522 in all. Scaled by CPU from that
-run's 44 minutes, CI would take about 70 minutes, under the 100 minute bound.
-The scaling assumes that the longest run, the load step at slow_cold and 2 MHz
-(about 39 CPU minutes), starts early enough to finish before the rest; the lock
-starts the load steps among the first rows. With the candidate network and a
-boost the model decides no recovery, so runs of that network have no counted
-length yet (design notes, boost window).
-
-At the rates of the run of de01cac on 2026-12-25 (0.126, 0.130 and 0.121 CPU
-minutes a microsecond at 1 MHz, 0.232, 0.245 and 0.216 at 2 MHz, from its load
-steps), the same runs cost 222 CPU minutes for the six load steps (166 added),
-61 for uv_opposed_offsets and 43 for reenable_load: 270 added to that run's 483,
-753 in all. Scaled from its 64.5 minutes, CI would take about 100 minutes, at the
-100 minute bound, and the load step at slow_cold and 2 MHz would take about 54
-CPU minutes alone. On a machine as slow as that day's, the next step's runs do
-not fit under the bound with margin unless something else is cut.
+The next step puts the VIN/R ramp, the fast network, the two-sided boost, both
+uv trips, the clamp at the ramp's peak and the forced off-time into the cells.
+They were built and run on 2026-12-25 (commits f2d688f and 1714121, design notes,
+fast network and boost) and are held out of main, because the converter decks did
+not all find their operating point with them. With them the load steps run
+115 us after a step at 30 us, as the model's slowest offset case plus 20% asks:
+at the rates of the run of de01cac (0.126, 0.130 and 0.121 CPU minutes a
+microsecond at 1 MHz, 0.232, 0.245 and 0.216 at 2 MHz) the six runs of 147.25 us
+take about 158 CPU minutes against about 58 for today's 54.5 us, and CI about 583.
+A partial CI run of 1714121 on 2026-12-25, with this session's other runs on the
+same cores, spent 13 to 21 CPU minutes on each no_load and startup run.
 
 ## Running it
 
@@ -239,16 +206,21 @@ Two commands set up a fresh machine and run everything:
 
 `make sim BENCH=load_step CORNER=tt` runs one bench at one corner while designing.
 `python3 -m katydid.model [NETWORK]` runs the averaged model in time (design
-notes, averaged model in time) for cells/type3.spice or NETWORK: the load steps
-with opposed offsets, the start into 50 mA, the EN glitch and the FSEL changes at
-every corner, then the search for the integrator boost's window on the candidate
-network (tests/cases/type3_candidate.spice, or NETWORK where it has the wind
-port). It takes about 4 minutes on two cores, exits with 1 while the window is
-empty, which it is, and with 2 on a missing or garbled input. `python3 -m katydid.loop` prints the loop calculation of the design notes
-(crossover, phase margin and load-step recovery time at every corner and
-operating point) for cells/type3.spice, or for another netlist of the network
-given as its argument; it exits with 1 while a loop row is missed, which it is
-for the landed network. Outside CI, `make crossings` runs the block benches and
+notes, averaged model in time, and fast network and boost) for
+tests/cases/type3_fast.spice, the all-rppd network with the boost's wind port
+that is not in the cells yet, or NETWORK: the boost's window over bound, span and
+hold at the locked corners and the five crossings with offsets opposed, then the
+load steps, starts, EN glitch and FSEL changes with the design's boost and the
+transistor run lengths they imply. It takes about 6 minutes on two free cores,
+exits with 1 while the design's boost (1.7 uA over 200 mV, held 50 us) lies
+outside the window, which it does by 2.2 us of band entry, and with 2 on a missing
+or garbled input. `python3 -m katydid.loop` prints the loop calculation of the design notes
+(crossover, phase margin and load-step recovery time at every corner, crossing
+and operating point, with the ramp's height scaled as a VIN/R ramp gives it) for
+cells/type3.spice, or for another netlist of the network given as its argument;
+it exits with 1 while a loop row is missed, which it is for the cells' network
+(33.1 degrees at fast_hot, 2 MHz, 5 mA) and not for tests/cases/type3_fast.spice
+(46.7 degrees and 97.4 kHz at worst). Outside CI, `make crossings` runs the block benches and
 one converter regulation and load-step run at the crossings of the
 specification's ranges, `make startup-cases` runs the VIN ramp, and `make
 robustness` reruns every converter deck with another first step (pass

@@ -523,7 +523,11 @@ passes with the one strict xfail.
 
 ## Fast network, VIN/R ramp and two-sided boost
 
-The loop now rests on three changes that go together. The ramp's charging current
+This design was built and run at tt on the schematic (commits f2d688f and 1714121),
+then held out of the cells on main, because the converter decks did not all find
+their operating point with it (design failures, operating point of the new cells).
+The model and the loop calculation hold it, with the network in
+tests/cases/type3_fast.spice. It rests on three changes that go together. The ramp's charging current
 is exactly VIN/R, so Vp follows k·VIN/(R·C) and spreads with the ramp's own R·C
 alone. The Type III network is all rppd with its first zero near 4.9 kHz and
 R1·C1 of 6.3 us, so the loop gain and both zeros spread together. A bounded
@@ -541,7 +545,12 @@ error and is held a fixed time after both trips clear.
 
 R3 went from the plan's 7.8 to 20.4 kohm, because the converter's vc ripple at
 2 MHz and 50 mA was 17% of Vp. That did not move the ripple (below), and it cost
-0.1 degree.
+0.1 degree. The cells of 1714121 were: ramp with a 4/11 rhigh tap of avin forced
+across 230 kohm rppd and a 1:1 mirror (FSEL branch 1.05 times), a pedestal from a
+VREF/R copy, a held sample of the ramp's peak and a blank output; ea clamped
+above that sample; uv_comp with two trips referred to inn; the boost cell; the
+driver with a blank input; and the bias block with VREF/R outputs for the ramp
+and the boost.
 
 ### Loop at the corners and crossings
 
@@ -585,8 +594,8 @@ The push was a copy of the beta multiplier's current, which bias_start puts at
 11.0, 8.3 and 16.2 uA at tt, slow_cold and fast_hot against its nominal 10 uA.
 With the push scaled by that current, the earlier model gives 18.9 to 19.3 mV
 at the six points against 18.3 to 23.0 mV on the transistors, within 18% where
-it was 72% off. The push now mirrors uv_comp's VREF/R current instead, 2.5 uA at
-tt spread with rppd alone, and the model scales it so. With the push from the
+it was 72% off. In the held-out design the push mirrors uv_comp's VREF/R current,
+2.5 uA at tt spread with rppd alone, and the model scales it so. With the push from the
 beta multiplier (2.25 to 4.2 uA over the corners, uv_trip bench) the model's
 worst ratio over the corners and crossings rose to 0.23 to 0.32 at 2 MHz and the
 hot corners (7 to 10 uA/V held 50 us), against 0.15 to 0.22 with the push from
@@ -635,7 +644,9 @@ whenever its upper trip has fired.
 
 ### Transistors at tt against the model
 
-Converter runs at tt, schematic, 2026-12-25, by `signoff sim`:
+Converter runs at tt with the cells of f2d688f (R3 of 20.4 kohm, the refitted
+preset), but with the boost's bias still from the beta multiplier, schematic,
+2026-12-25, by `signoff sim`:
 
 | figure | transistors | model |
 |---|---|---|
@@ -643,8 +654,8 @@ Converter runs at tt, schematic, 2026-12-25, by `signoff sim`:
 | regulation error, 5 / 50 mA at 2 MHz | 0.050 / 0.056 % | |
 | vc ripple over Vp, 5 / 50 mA at 1 MHz | 0.061 / 0.131 | |
 | vc ripple over Vp, 5 / 50 mA at 2 MHz | 0.075 / 0.168 | |
-| start into 50 mA: settle, peak | 69.6 us, 1.229 V | 84.4 to 84.6 us, 1.250 V |
-| start: largest coil current | 0.618 A at 7.7 us | |
+| start into 50 mA: settle, peak | 69.0 us, 1.231 V | 84.4 to 84.6 us, 1.250 V |
+| start: largest coil current | 1.36 A | |
 | load step at 1 MHz: undershoot | 24.4 mV | 19.0 mV |
 
 The load step above ran with its step 10 us after the preset. Its window before
@@ -655,11 +666,18 @@ put the step at 30 us. The start settles sooner on transistors than in the model
 because the model's FB rises with SS from 0 V, while the transistors' FB is
 carried to about 0.2 V in the first 10 us at the duty the clamp allows.
 
-The vc ripple misses its tenth at 50 mA. At 2 MHz it stayed at 0.168 with R3
-raised from 7.8 to 20.4 kohm, so it does not come through the network's own
-gain at the clock, and it stays listed. The coil's 0.618 A at the start also
-stays listed: FB sits near 0 V for the first 10 us, where the amplifier has no
-control, and a duty near 0.35 still ramps the coil up.
+The start's figures are from the partial CI run of 1714121 (clean clone, empty
+HOME, 2026-12-25), which also gave 81.6 and 59.9 us, 1.228 and 1.230 V, and coil
+peaks of 0.47 and 1.11 A at slow_cold and fast_hot. The same run's line steps at 5 mA, where
+the operating point converged, moved the output by 0.32 mV at tt and 0.47 mV at
+fast_hot, against 7.1 and 5.9 mV with the cells on main, because the ramp's
+height now follows VIN exactly and its valley does not. The vc ripple misses its
+tenth at 50 mA. At 2 MHz it stayed at 0.168 with R3 raised from 7.8 to
+20.4 kohm, so it does not come through the network's own gain at the clock. The
+coil peak misses the 0.5 A rating: with FB below the amplifier's input range in
+the first 10 us the duty runs near 0.35 at the clamp, which still ramps the coil
+up from a negative output. The rows vc_ripple, startup_coil_peak and
+switch_stress (4.26 V at tt) came with those cells and are held out with them.
 
 ## Design failures
 
@@ -1135,6 +1153,29 @@ operating point then failed outright at slow_cold, where the landed cell also
 needs the transient operating point; with a pull-up on the switch's idle node it
 converged at slow_cold and failed at tt. The cell was held back and the
 soft-start is still grounded while disabled (signoff/pending, softstart_prebias).
+
+### Operating point of the new cells
+
+With the new cells, the converter decks that start from the preset fell back to
+ngspice's transient operating point whenever the operating point failed, and that
+fallback ignores .ic: FB started near 0.13 V instead of 1.2 V and the steady
+windows drifted by 167 to 203 mV (partial CI run of 1714121: line_step at tt,
+50 mA and at slow_cold, 5 mA, and the preset runs of load_step at tt, 1 MHz and
+at slow_cold, and of regulation at tt, 1 MHz, 5 mA). The decks that start
+disabled had the same fallback, and a start-up at tt with FB left near 0 V
+stopped at 3.15 us when the Schottky began to conduct under the 50 mA load.
+Found so far, with short operating-point decks at the three corners:
+- The held peak replica and wind have no DC path while enabled. Setting them
+  (and inn) in the preset's .ic made the tt regulation cases converge.
+- With the bias currents off, the ramp's VIN/R loop and ramp node float. Three
+  small devices that turn the mirror and follower off and hold the ramp at its
+  top while disabled made the disabled decks converge at tt and fast_hot (FB at
+  -0.39 V, the real state), but the preset's operating point at 2 MHz and 50 mA
+  then failed at tt, and an .ic on the loop's forced node mended tt and fast_hot
+  but not slow_cold.
+- Larger iteration and stepping limits did not help.
+So the operating point sits on a knife edge, where one device flips it, and the
+cells stay out of main until every converter deck finds it at every corner.
 
 ### Preset with the forced off-time
 
