@@ -358,6 +358,10 @@ first 25 us on transistors. The EN glitch never leaves 1.2 V within 3%.
 
 ### Boost window
 
+The figures of this subsection and the next two come from the model of commit
+91de5fe, before the hold, the forced off-time and the crossings went in; the
+command now prints the tables of the section on the fast network and boost.
+
 The window was scanned on a grid of 0.3, 0.6, 1, 2 and 3 uA with the candidate
 network (its wind port between R2 and C1), uv_comp referred to inn, a 1 mV
 release and offsets opposed both ways, at every corner. The start-up cases
