@@ -1178,6 +1178,11 @@ Found so far, with short operating-point decks at the three corners:
   then failed at tt, and an .ic on the loop's forced node mended tt and fast_hot
   but not slow_cold.
 - Larger iteration and stepping limits did not help.
+- At slow_cold the preset's operating point fails with the ramp of f2d688f too.
+  It converges when the ramp's peak-replica section is replaced by a source at
+  the peak's level, but not with any one of its devices removed (the share
+  switches, the track switches, the clear switch or the hold capacitor), nor
+  with .ic on peak, hold, tracked and the ramp node.
 So the operating point sits on a knife edge, where one device flips it, and the
 cells stay out of main until every converter deck finds it at every corner.
 
