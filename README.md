@@ -184,7 +184,8 @@ its costliest run before, and was left there.
 "+ 2.25" is the first run that measures the ramp.
 
 The run of commit ce931c6 on 2026-12-25, whose cells, decks and configuration are
-those of de01cac, gave the same figures to the printed digits on a clean clone with
+those of de01cac, gave the figures of the first results table above, compared row by
+row against its values.csv (regulation as its overall range), on a clean clone with
 an empty HOME and took 41.8 minutes and 305 CPU minutes (18,266 s user and 61 s
 system, from `/usr/bin/time -v`), with nothing else running on the machine.
 
