@@ -187,7 +187,8 @@ The run of commit ce931c6 on 2026-12-25, whose cells, decks and configuration ar
 those of de01cac, gave the figures of the first results table above, compared row by
 row against its values.csv (regulation as its overall range), on a clean clone with
 an empty HOME and took 41.8 minutes and 305 CPU minutes (18,266 s user and 61 s
-system, from `/usr/bin/time -v`), with nothing else running on the machine.
+system, from `/usr/bin/time -v`), with a few short operating-point decks of about 20 s
+each running beside it in its first 10 minutes.
 
 ### The next step's runs
 
