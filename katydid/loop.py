@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from katydid.model import (CLOCKS, CORNERS, CROSSINGS, CPU_MINUTES_PER_US, FAST, CROSSOVER_LIMIT, LOADS, MARGIN_LIMIT,
+from katydid.model import (CLOCKS, CORNERS, CROSSINGS, CPU_MINUTES_PER_US, CROSSOVER_LIMIT, LOADS, MARGIN_LIMIT,
                            MODULATOR_DELAY, NETWORK, PRESET_TIME, SETTLE_BAND, STEP_TIME, Corner, Network,
                            Plant, Stage, ccm_plant, dcm_plant, diode_drop, plant, positive, read_network)
 

@@ -38,10 +38,6 @@ MARGIN_LIMIT = 45.0
 SETTLE_BAND = 1e-3
 VREF = 1.2
 REGULATION_BAND = 0.03 * VREF
-PEAK_LIMIT = 1.30
-STARTUP_LIMIT = 150e-6
-RECOVERY_LIMIT = 0.30
-# The plan's load-step budget: within 1 mV of the level before the step 60 us after it
 
 # OPERATING POINTS
 CLOCKS = (1e6, 2e6)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from katydid import loop
+from katydid import loop, model
 from katydid.network import Type3
 
 IDEAL = dict(switch=0.0, coil=0.0, temperature=None, esr=0.0)
@@ -160,7 +160,7 @@ def test_network_solution_matches_the_ideal_amplifier():
 @pytest.mark.parametrize("gbw_scale", [1.0, loop.GBW_LOW])
 def test_the_fast_network_meets_the_loop_rows(gbw_scale):
     # every locked corner and crossing, both clocks and loads, and the amplifier 20% slow
-    rows = loop.loop_rows(loop.FAST.read_text(), gbw_scale=gbw_scale)
+    rows = loop.loop_rows(model.FAST.read_text(), gbw_scale=gbw_scale)
     assert len(rows) == 32
     assert max(row[4] for row in rows) <= loop.CROSSOVER_LIMIT
     assert min(row[5] for row in rows) >= loop.MARGIN_LIMIT

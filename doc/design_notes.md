@@ -1162,7 +1162,7 @@ soft-start is still grounded while disabled (signoff/pending, softstart_prebias)
 
 With the new cells, the converter decks that start from the preset fell back to
 ngspice's transient operating point whenever the operating point failed, and that
-fallback ignores .ic: FB started near 0.13 V instead of 1.2 V and the steady
+fallback ignores .ic: FB started at 0.09 to 0.13 V instead of 1.2 V and the steady
 windows drifted by 167 to 203 mV (partial CI run of 1714121: line_step at tt,
 50 mA and at slow_cold, 5 mA, and the preset runs of load_step at tt, 1 MHz and
 at slow_cold, and of regulation at tt, 1 MHz, 5 mA). The decks that start
