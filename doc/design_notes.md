@@ -1164,7 +1164,7 @@ With the new cells, the converter decks that start from the preset fell back to
 ngspice's transient operating point whenever the operating point failed, and that
 fallback ignores .ic: FB started at 0.09 to 0.13 V instead of 1.2 V and the steady
 windows drifted by 167 to 203 mV (partial CI run of 1714121: line_step at tt,
-50 mA and at slow_cold, 5 mA, and the preset runs of load_step at tt, 1 MHz and
+50 mA and at slow_cold, 5 and 50 mA, and the preset runs of load_step at tt, 1 MHz and
 at slow_cold, and of regulation at tt, 1 MHz, 5 mA). The decks that start
 disabled had the same fallback, and a start-up at tt with FB left near 0 V
 stopped at 3.15 us when the Schottky began to conduct under the 50 mA load.
