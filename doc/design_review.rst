@@ -433,3 +433,9 @@ where that row is not built yet. Rows not built stand in ``signoff/pending``.
        case plus 20%). Load steps of 115 us after a step at 30 us ran with the
        cells of 1714121; a window of 10 us before the step did not settle at tt.
        The regulation runs were not folded in. ci_time.
+   * - R48
+     - Figures read only from preset starts hide the output held at uv_comp's
+       trip after enable into a light load or a step up in load.
+     - misleads the results
+     - Said beside the figure.
+     - README, results.

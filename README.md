@@ -38,7 +38,7 @@ file was not checked, as 2f93a34 is gone; the figures agree.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| regulation_typical, regulation (error, 4 runs a corner) | 3 % max | 0.024 to 0.119 % | 0.057 to 0.158 % | 0.056 to 0.355 % | met |
+| regulation_typical, regulation (error of the settled output, 4 runs a corner, each from the preset) | 3 % max | 0.024 to 0.119 % | 0.057 to 0.158 % | 0.056 to 0.355 % | met |
 | regulation_mismatch (ea_offset, 30 samples at tt) | 3 % max | 0.004 to 0.191 % | | | met |
 | load_step_undershoot (1 and 2 MHz) | 40 mV max | 23.0, 21.5 mV | 22.3, 20.8 mV | 21.4, 18.3 mV | met |
 | load_step_recovery | 0.30 max | undecided | undecided | undecided | pending |
@@ -54,7 +54,9 @@ file was not checked, as 2f93a34 is gone; the figures agree.
 | ea_phase_margin | 60 deg min | 89.0 deg | 88.4 deg | 76.8 deg | met |
 | bias_startup | 10 us max | 0.031 us | 0.033 us | 0.033 us | met |
 | ramp_fsel | 0.95 to 1.05 | 0.989 | 0.983 | 0.993 | met |
-| line_rejection, loop_crossover, loop_phase_margin, model_agreement | | | | | model not built |
+| loop_crossover (loop calculation, below) | 100 kHz max | 71.3 kHz (2 MHz, 50 mA) | 101.4 kHz (2 MHz, 50 mA) | 49.5 kHz (2 MHz, 50 mA) | missed by the loop calculation on the landed cells; model not built |
+| loop_phase_margin (loop calculation, below) | 45 deg min | 38.2 deg (2 MHz, 5 mA) | 45.4 deg (2 MHz, 5 mA) | 32.0 deg (2 MHz, 5 mA) | missed by the loop calculation on the landed cells; model not built |
+| line_rejection, model_agreement | | | | | model not built |
 | clock_late_peak (own) | 1.30 V max | 1.265 V | 1.251 V | 1.281 V | met |
 | reenable_peak (own) | 1.30 V max | 1.200 V | 1.200 V | 1.200 V | met |
 | uv_trip_offset (own) | 15 to 20 mV | 17.9 mV | 17.6 mV | 18.2 mV | met |
@@ -62,6 +64,34 @@ file was not checked, as 2f93a34 is gone; the figures agree.
 | switch_resistance (own) | 1 ohm max | 0.48 ohm | 0.61 ohm | 0.43 ohm | met |
 | softstart_ramp (own) | 57 to 85 us | 69.4 us | 82.3 us | 58.1 us | met |
 | softstart_clamp (own) | 280 to 500 mV | 393 mV | 400 mV | 387 mV | met |
+
+The regulation figures are those of a settled output. Every deck behind them
+starts from the preset (Simulation, below), with the output already at 1.2 V, and
+reads a steady window. After enable into a light load, and after a step up in
+load, the output sits instead at uv_comp's trip, uv_trip_offset (17.6 to 18.2 mV,
+about 1.5%) below 1.2 V, until the amplifier's integrator has caught up. The
+load-step runs end there (below). The decks that start from enable run into 50 mA
+(startup) or into no load (no_load, clock_late, reenable, the VIN ramp) and read the settling
+time and the peak, so no bench of CI shows when the output comes back.
+
+Two hand runs of the startup deck with 5 mA in place of 50 mA and 300 us in place
+of 140 us show it at tt (`signoff sim`, schematic, 2026-12-26, outside CI, the
+changed deck not kept; EN rises at 1 us). At 1 MHz the output peaked at 1.260 V
+88 us into the run, the switch then gave no pulse from about 110 to 240 us while
+the load drew the 10 uF down at 0.5 mV/us, and from 255 us to the end of the run
+the output sat at 1.183 V. At 2 MHz it peaked at 1.238 V at 96 us, reached
+1.183 V at 210 us and was back at 1.200 V about 270 us into the run. The runs took
+18 and 47 CPU minutes, and were not made at the other corners.
+
+The two loop rows' figures are not from the CI run. They come from `python3 -m
+katydid.loop` run at commit 91de5fe, whose cells are those of de01cac, on the
+block figures of the schematic of 2026-12-24 with the ramp's measured height
+(hand calculation; design notes, loop calculation). By that calculation the landed
+cells miss loop_crossover at slow_cold and loop_phase_margin at tt and fast_hot.
+The rows are judged by the loop model, which is not built, so both fail in the CI
+run and stay listed. At later commits the command scales the ramp's height as a
+VIN/R ramp gives it, for the ramp that is not in the cells yet, and prints other
+figures (below).
 
 "undecided" means that the recovery measurement refused to decide: the runs end
 20 us after the step with the output 15 to 20 mV low, while uv_comp switches on
@@ -226,7 +256,8 @@ or garbled input. `python3 -m katydid.loop` prints the loop calculation of the d
 and operating point, with the ramp's height scaled as a VIN/R ramp gives it) for
 cells/type3.spice, or for another netlist of the network given as its argument;
 it exits with 1 while a loop row is missed, which it is for the cells' network
-(33.1 degrees at fast_hot, 2 MHz, 5 mA) and not for tests/cases/type3_fast.spice
+(31.3 degrees at the crossing fast_cold_high and 33.1 at fast_hot, both at 2 MHz and
+5 mA) and not for tests/cases/type3_fast.spice
 (46.7 degrees and 97.4 kHz at worst). Outside CI, `make crossings` runs the block benches and
 one converter regulation and load-step run at the crossings of the
 specification's ranges, `make startup-cases` runs the VIN ramp, and `make
