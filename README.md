@@ -76,12 +76,14 @@ time and the peak, so no bench of CI shows when the output comes back.
 
 Two hand runs of the startup deck with 5 mA in place of 50 mA and 300 us in place
 of 140 us show it at tt (`signoff sim`, schematic, 2026-12-26, outside CI, the
-changed deck not kept; EN rises at 1 us). At 1 MHz the output peaked at 1.260 V
-88 us into the run, the switch then gave no pulse from about 110 to 240 us while
-the load drew the 10 uF down at 0.5 mV/us, and from 255 us to the end of the run
-the output sat at 1.183 V. At 2 MHz it peaked at 1.238 V at 96 us, reached
-1.183 V at 210 us and was back at 1.200 V about 270 us into the run. The runs took
-18 and 47 CPU minutes, and were not made at the other corners.
+changed deck not kept; EN rises at 1 us; fb, lx and the switch's gate looked at,
+the coil current and vc not saved). At 1 MHz the output peaked at 1.260 V 88 us
+into the run, the switch then gave no pulse from 108 to 256 us while the load drew
+the 10 uF down at 0.5 mV/us, and from 255 us to the end of the run the output sat
+at 1.183 V, with the switch pulsing in bursts. At 2 MHz it peaked at 1.238 V at
+96 us, the switch gave no pulse from 103 to 206 us, the output reached 1.183 V at
+210 us and was back at 1.200 V about 266 us into the run. The runs took 18 and 47
+minutes of one core each, and were not made at the other corners.
 
 The two loop rows' figures are not from the CI run. They come from `python3 -m
 katydid.loop` run at commit 91de5fe, whose cells are those of de01cac, on the
